@@ -1,0 +1,149 @@
+* amp: folded-cascode OTA with class-A Miller output stage and CMFB
+
+.subckt amp in_p in_n out_p out_n sense_p sense_n fold_p fold_n vcm ib vdd vss
+
+* bias from ib
+Xpb ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 2 uA reference, near weak inversion so the tail saturates at about 0.1 V
+Xpr bias_n ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xnr bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* unit nfet for the sinks, Vov near 0.15 V
+Xpc bias_cn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xnc bias_cn bias_cn fold_ref vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* replica of the nfet cascode at its current density
+Xnf fold_ref fold_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sets the folding nodes near 0.52 V at tt, 0.58 V at ss_cold
+Xnt bias_top bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xptd bias_top bias_top vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* reference of the top loads, strong inversion
+Xnp bias_cp bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpp bias_cp bias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* regular pfet Vsg leaves about 0.3 V across the top loads
+Xpq bias_t ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xnq bias_t bias_t vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* low-Vdsat reference for the nfet CMFB tails
+
+* input pair
+Xpt tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=24
+* 48 uA, keeps saturated with 0.27 V at ss_cold and 1.71 V
+Xp1p fold_p in_p tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58
+* gm1 about 0.41 mS at 24 uA; 120 um2 gives 1.0 mV Vth sigma; short L keeps Vsg low for the tail
+Xp1n fold_n in_n tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58
+
+* folding sinks
+Xnsp fold_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=42 l=4 ad=12.18 as=12.18 pd=84.58 ps=84.58
+* 24 uA fixed; the dac and gm take about 5 uA more from each node, the CMFB sinks the rest
+Xnsn fold_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=42 l=4 ad=12.18 as=12.18 pd=84.58 ps=84.58
+Xnkp fold_p cm_ctl vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CMFB sink, 4 uA at tt; strong inversion puts cm_ctl near 1 V (0.82 V at ss_cold) for the sense drains
+Xnkn fold_n cm_ctl vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cascodes and top loads
+Xncp mid_p bias_cn fold_p vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 9 uA, intrinsic gain near 300 sets the first-stage gain
+Xncn mid_n bias_cn fold_n vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpcp mid_p bias_cp load_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpcn mid_n bias_cp load_n vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xplp load_p bias_top vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* 9 uA fixed, regular pfet for its smaller mismatch (0.1 mV at the input)
+Xpln load_n bias_top vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+
+* output stage
+Xpop out_p mid_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* gm2 about 0.23 mS at 21 uA; its Vsg puts mid near 1.18 V, inside the cascode headroom
+Xpon out_n mid_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+Xnop out_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* 21 uA class-A sink, pulls 5 pF of load through 0.5 V in well under 1 us
+Xnon out_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+
+* Miller compensation
+Xrzp1 mid_p zero1_p vss sky130_fd_pr__res_high_po w=1.41 l=85.49
+Xrzp2 zero1_p zero_p vss sky130_fd_pr__res_high_po w=1.41 l=85.49
+* 40 kohm moves the zero into the left half plane near the output pole
+Xrzn1 mid_n zero1_n vss sky130_fd_pr__res_high_po w=1.41 l=85.49
+Xrzn2 zero1_n zero_n vss sky130_fd_pr__res_high_po w=1.41 l=85.49
+Xccp zero_p out_p sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+* 0.6 pF, loop crossover near 0.87 MHz at beta = 1/100
+Xccn zero_n out_n sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
+* CMFB sense pairs
+* At 1.71 V an nfet pair loses its low side and a pfet pair its high side before the outputs
+* reach vcm +/-0.5 V, so each output drives one of each. Their degenerated slopes are equal, so
+* the sum stays odd about vcm and the common mode holds over the whole swing. Each pair has a
+* tail per source and the resistor between the sources, which costs no headroom.
+Xncsp cm_ctl sense_p ns_p vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 1 uA per source, weak inversion
+Xncrp vdd vcm nr_p vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xntsp ns_p bias_t vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xntrp nr_p bias_t vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xrnp1 ns_p rnp1 vss sky130_fd_pr__res_high_po w=0.35 l=93.3
+Xrnp2 rnp1 rnp2 vss sky130_fd_pr__res_high_po w=0.35 l=93.3
+Xrnp3 rnp2 rnp3 vss sky130_fd_pr__res_high_po w=0.35 l=93.3
+Xrnp4 rnp3 rnp4 vss sky130_fd_pr__res_high_po w=0.35 l=93.3
+Xrnp5 rnp4 nr_p vss sky130_fd_pr__res_high_po w=0.35 l=93.3
+* 470 kohm: linear to 0.55 V of input difference at 1 uA per source
+Xpcsp cm_pin sense_p ps_p ps_p sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xpcrp vss vcm pr_p pr_p sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xptsp ps_p ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xptrp pr_p ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xrpp1 ps_p rpp1 vss sky130_fd_pr__res_high_po w=0.35 l=93.3
+Xrpp2 rpp1 rpp2 vss sky130_fd_pr__res_high_po w=0.35 l=93.3
+Xrpp3 rpp2 rpp3 vss sky130_fd_pr__res_high_po w=0.35 l=93.3
+Xrpp4 rpp3 rpp4 vss sky130_fd_pr__res_high_po w=0.35 l=93.3
+Xrpp5 rpp4 pr_p vss sky130_fd_pr__res_high_po w=0.35 l=93.3
+
+Xncsn cm_ctl sense_n ns_n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xncrn vdd vcm nr_n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xntsn ns_n bias_t vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xntrn nr_n bias_t vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xrnn1 ns_n rnn1 vss sky130_fd_pr__res_high_po w=0.35 l=93.3
+Xrnn2 rnn1 rnn2 vss sky130_fd_pr__res_high_po w=0.35 l=93.3
+Xrnn3 rnn2 rnn3 vss sky130_fd_pr__res_high_po w=0.35 l=93.3
+Xrnn4 rnn3 rnn4 vss sky130_fd_pr__res_high_po w=0.35 l=93.3
+Xrnn5 rnn4 nr_n vss sky130_fd_pr__res_high_po w=0.35 l=93.3
+Xpcsn cm_pin sense_n ps_n ps_n sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xpcrn vss vcm pr_n pr_n sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xptsn ps_n ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xptrn pr_n ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xrpn1 ps_n rpn1 vss sky130_fd_pr__res_high_po w=0.35 l=93.3
+Xrpn2 rpn1 rpn2 vss sky130_fd_pr__res_high_po w=0.35 l=93.3
+Xrpn3 rpn2 rpn3 vss sky130_fd_pr__res_high_po w=0.35 l=93.3
+Xrpn4 rpn3 rpn4 vss sky130_fd_pr__res_high_po w=0.35 l=93.3
+Xrpn5 rpn4 pr_n vss sky130_fd_pr__res_high_po w=0.35 l=93.3
+
+* pfet sense currents folded up to cm_ctl
+Xnm1 cm_pin cm_pin vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xnm2 cm_up cm_pin vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpm1 cm_up cm_up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpm2 cm_ctl cm_up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* CMFB integrating node
+* cm_ctl takes the pfet sense current in and the nfet sense current out, so it integrates their
+* difference. The CMFB sinks then take whatever the dac and gm leave and the output common mode
+* stays within 15 mV of vcm. The series RC gives the loop a zero near 0.6 MHz and caps its gain
+* above it; a diode load here left 0.1 V to 0.3 V of common-mode error.
+Xrc1 cm_ctl cm_zero vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+* 50 kohm sets the CMFB unity-gain frequency near 1.5 MHz
+Xco1 cm_zero vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+Xco2 cm_zero vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+Xco3 cm_zero vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+Xco4 cm_zero vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+* 5.4 pF in four plates
+
+Cmid_p mid_p vss 10f
+* estimated wire load
+Cmid_n mid_n vss 10f
+* estimated wire load
+Cfold_p fold_p vss 15f
+* estimated wire load, shared with dac and gm
+Cfold_n fold_n vss 15f
+* estimated wire load, shared with dac and gm
+Ctail tail vss 10f
+* estimated wire load
+Ccm_ctl cm_ctl vss 5f
+* estimated wire load
+Cout_p out_p vss 20f
+* estimated wire load
+Cout_n out_n vss 20f
+* estimated wire load
+.ends amp

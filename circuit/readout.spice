@@ -1,0 +1,53 @@
+* brochop analog readout: every block, with the logic interface buffers
+.subckt readout inp inn outp outn clk ibias short_in int_rst gm_en latch_clk d0 d1 d2 d3 d4 cmp vdd vss
+
+* bias and clocks
+Xbias ibias vcm ib_amp ib_dac ib_gm ib_int ib_skp ib_skn vdd vss bias
+Xclock clk ph1 ph1_b ph2 ph2_b vdd vss clockgen
+
+* logic from the trim
+Xb_short short_in short short_b vdd vss buffer
+Xb_rst int_rst rst rst_unused vdd vss buffer
+Xb_gm gm_en gm_on gm_unused vdd vss buffer
+Xb_latch latch_clk lclk lclk_unused vdd vss buffer
+Xb_d0 d0 code0 code0_unused vdd vss buffer
+Xb_d1 d1 code1 code1_unused vdd vss buffer
+Xb_d2 d2 code2 code2_unused vdd vss buffer
+Xb_d3 d3 code3 code3_unused vdd vss buffer
+Xb_d4 d4 code4 code4_unused vdd vss buffer
+
+* chopped amplifier
+Xch1 inp inn c1_p c1_n ph1 ph1_b ph2 ph2_b short short_b vdd vss chopper
+Xfeedback c1_p c1_n x_p x_n amp_p amp_n vss feedback
+Xamp x_p x_n amp_p amp_n amp_p amp_n fold_p fold_n vcm ib_amp vdd vss amp
+Xdac code0 code1 code2 code3 code4 fold_p fold_n ib_dac vdd vss dac
+Xch2 amp_p amp_n ch2_p ch2_n ph1 ph1_b ph2 ph2_b vss vdd vdd vss chopper
+
+* output filters
+Xfilter_p ch2_p outp ib_skp vdd vss sallen_key
+Xfilter_n ch2_n outn ib_skn vdd vss sallen_key
+
+* ripple-reduction loop
+* gm's outputs go to the opposite folding nodes, so a positive integrator output pulls the
+* amplifier output down
+Xch3 ch2_p ch2_n ch3_p ch3_n ph1 ph1_b ph2 ph2_b vss vdd vdd vss chopper
+Xint_rc ch3_p ch3_n ix_p ix_n int_p int_n rst vcm vdd vss int_rc
+Xint ix_p ix_n int_p int_n int_p int_n vcm ib_int vdd vss integrator
+Xgm int_p int_n fold_n fold_p gm_on vcm ib_gm vdd vss gm
+Xlatch int_p int_n lclk cmp vdd vss latch
+
+* estimated wire loads
+Cw_amp_p amp_p vss 40f
+Cw_amp_n amp_n vss 40f
+Cw_ch2_p ch2_p vss 40f
+Cw_ch2_n ch2_n vss 40f
+Cw_fold_p fold_p vss 20f
+Cw_fold_n fold_n vss 20f
+Cw_int_p int_p vss 20f
+Cw_int_n int_n vss 20f
+Cw_vcm vcm vss 60f
+Cw_ph1 ph1 vss 50f
+Cw_ph1_b ph1_b vss 50f
+Cw_ph2 ph2 vss 50f
+Cw_ph2_b ph2_b vss 50f
+.ends readout

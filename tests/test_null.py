@@ -1,0 +1,31 @@
+import numpy as np
+import pytest
+
+from measure.null import measure
+from measure.waveform import MeasureError
+
+GAIN = 100
+
+
+def sweep(null):
+    x = np.arange(-40e-3, 40.5e-3, 0.5e-3)
+    return {"input": x, "out": np.clip(GAIN * (x - null), -0.9, 0.9)}
+
+
+def test_offset_and_half_span():
+    # offset +3 mV, half-span 16 mV: code 0 nulls at -3 + 16, code 31 at -3 - 16
+    figures = measure(sweep(13e-3), sweep(-19e-3))
+    assert figures["offset_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["half_span_mv"] == pytest.approx(16.0, abs=1e-6)
+    assert figures["offset_span_pct"] == pytest.approx(18.75, abs=1e-4)
+
+
+def test_negative_offset_gives_the_same_share():
+    figures = measure(sweep(19e-3), sweep(-13e-3))
+    assert figures["offset_mv"] == pytest.approx(-3.0, abs=1e-6)
+    assert figures["offset_span_pct"] == pytest.approx(18.75, abs=1e-4)
+
+
+def test_output_that_never_crosses_fails():
+    with pytest.raises(MeasureError):
+        measure(sweep(60e-3), sweep(-19e-3))
