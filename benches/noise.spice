@@ -47,8 +47,8 @@ Cfout_n fout_n 0 10p
 .control
 set num_threads=1
 noise v(xdut.amp_p, xdut.amp_n) Vin lin 3 31k 33k
-let density = noise1.inoise_spectrum[1]
 noise v(fout_p, fout_n) Vfilter lin 200 1 200
+let density = noise1.inoise_spectrum[1]
 let filter = noise4.onoise_total / 100
 let density_nv = density * 1e9
 let filter_uvrms = filter * 1e6

@@ -1,6 +1,12 @@
 brochop OTA offset: choppers held, bridge input swept for DAC codes 0 and 31 to find each null
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include readout_blocks.spice
+.include ../circuit/bias.spice
+.include ../circuit/chopper.spice
+.include ../circuit/feedback.spice
+.include ../circuit/amp.spice
+.include ../circuit/dac.spice
+.include ../circuit/gm.spice
+.include ../circuit/int_rc.spice
 
 .param vdd=1.8
 .param code_high=0
@@ -14,39 +20,46 @@ Rarm3 vdd inn 1k
 Rarm4 inn 0 1k
 Vin inp bp 0
 
-* clock held high, so CH1 and CH2 stay in phase 1
-Vclk clk 0 {vdd}
 Ibias vdd ibias 2u
 Rbias_leak ibias 0 100meg
+Xbias ibias vcm ib_amp ib_dac ib_gm ib_int ib_skp ib_skn vdd 0 bias
 
-* input connected, integrator in reset, gm off, code 0 or 31
-Vshort short_in 0 0
-Vrst int_rst 0 {vdd}
-Vgm gm_en 0 0
-Vlatch latch_clk 0 0
+* CH1 held in phase 1 with the input connected
+Xch1 inp inn c1_p c1_n vdd 0 0 vdd 0 vdd vdd 0 chopper
+Xfeedback c1_p c1_n x_p x_n amp_p amp_n 0 feedback
+Xamp x_p x_n amp_p amp_n amp_p amp_n fold_p fold_n vcm ib_amp vdd 0 amp
 Vd4 d4 0 {code_high*vdd}
 Vd3 d3 0 {code_high*vdd}
 Vd2 d2 0 {code_high*vdd}
 Vd1 d1 0 {code_high*vdd}
 Vd0 d0 0 {code_high*vdd}
+Xdac d0 d1 d2 d3 d4 fold_p fold_n ib_dac vdd 0 dac
+Xgm vcm vcm fold_n fold_p 0 vcm ib_gm vdd 0 gm
 
-Xdut inp inn outp outn clk ibias short_in int_rst gm_en latch_clk d0 d1 d2 d3 d4 cmp vdd 0 readout
-Coutp outp 0 10p
-Coutn outn 0 10p
+* the amplifier output's DC loads: Rint into the reset integrator's virtual ground, Sallen-Key
+* inputs (4.4 Mohm, left out) and the other bias legs
+Xint_rc amp_p amp_n vcm vcm int_p int_n vdd vcm vdd 0 int_rc
+Vint_p int_p vcm 0
+Vint_n int_n vcm 0
+Vib_int ib_int vdd_ib 0
+Vib_skp ib_skp vdd_ib 0
+Vib_skn ib_skn vdd_ib 0
+Rib vdd_ib vdd 100k
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc Vin -40m 40m 0.5m
+* code 0 nulls at a positive input, code 31 at a negative one
+dc Vin 0 40m 1m
 let input = v(inp) - v(inn)
-let out = v(xdut.amp_p) - v(xdut.amp_n)
+let out = v(amp_p) - v(amp_n)
 wrdata null0.dat input out
 alterparam code_high=1
 reset
-dc Vin -40m 40m 0.5m
+dc Vin -40m 0 1m
 let input = v(inp) - v(inn)
-let out = v(xdut.amp_p) - v(xdut.amp_n)
+let out = v(amp_p) - v(amp_n)
 wrdata null31.dat input out
 .endc
 .end

@@ -6,8 +6,8 @@ brochop stability: one .ac run, each feedback loop broken in its own copy of the
 * Each loop is broken at a gate: a huge inductor keeps the DC path and the test signal enters
 * through a huge capacitor. The gate's own capacitance then hangs on the source, so a replica
 * of the broken block loads the returning node in its place.
-.param lbreak=1e9
-.param cbreak=1e3
+.param lbreak=1e12
+.param cbreak=1
 
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vdd/2}
@@ -44,12 +44,21 @@ Xota_rc ota_c3p ota_c3n ota_ixp ota_ixn ota_ip ota_in vdd vcm vdd 0 int_rc
 Xota_int ota_ixp ota_ixn ota_ip ota_in ota_ip ota_in vcm ota_ibi vdd 0 integrator
 Iota_i ota_ibi 0 2u
 
-* OTA common-mode loop, broken at the sense inputs
+* OTA common-mode loop, sense branch: broken at the sense inputs, amp inputs held
+* The output common mode also returns through Rf to the input pair, whose tail turns it into
+* positive feedback with a loop gain of 25 to 50. Broken at the sense inputs alone, that path
+* stays closed and gives the copy a right-half-plane pole, so T reads negative at DC. Both
+* branches are therefore broken, each in its own copy with the other held, and their return
+* ratios add up to the loop gain at the amplifier output.
 Rcm_bp vcm cm_inp 500
 Rcm_bn vcm cm_inn 500
 Xcm_ch1 cm_inp cm_inn cm_c1p cm_c1n vdd 0 0 vdd 0 vdd vdd 0 chopper
 Xcm_fb cm_c1p cm_c1n cm_xp cm_xn cm_op cm_on 0 feedback
-Xcm_amp cm_xp cm_xn cm_op cm_on cm_sp cm_sn cm_fp cm_fn vcm cm_iba vdd 0 amp
+Lcm_xp cm_xp cm_hp {lbreak}
+Lcm_xn cm_xn cm_hn {lbreak}
+Ccm_xp 0 cm_hp {cbreak}
+Ccm_xn 0 cm_hn {cbreak}
+Xcm_amp cm_hp cm_hn cm_op cm_on cm_sp cm_sn cm_fp cm_fn vcm cm_iba vdd 0 amp
 Lcm_p cm_op cm_sp {lbreak}
 Lcm_n cm_on cm_sn {lbreak}
 Ccm_p inj_cm cm_sp {cbreak}
@@ -70,6 +79,39 @@ Xcm_ch3 cm_c2p cm_c2n cm_c3p cm_c3n vdd 0 0 vdd 0 vdd vdd 0 chopper
 Xcm_rc cm_c3p cm_c3n cm_ixp cm_ixn cm_ip cm_in vdd vcm vdd 0 int_rc
 Xcm_int cm_ixp cm_ixn cm_ip cm_in cm_ip cm_in vcm cm_ibi vdd 0 integrator
 Icm_i cm_ibi 0 2u
+
+* OTA common-mode loop, Rf branch: broken at the amp inputs, sense inputs held
+Rcmx_bp vcm cmx_inp 500
+Rcmx_bn vcm cmx_inn 500
+Xcmx_ch1 cmx_inp cmx_inn cmx_c1p cmx_c1n vdd 0 0 vdd 0 vdd vdd 0 chopper
+Xcmx_fb cmx_c1p cmx_c1n cmx_xp cmx_xn cmx_op cmx_on 0 feedback
+Lcmx_xp cmx_xp cmx_gp {lbreak}
+Lcmx_xn cmx_xn cmx_gn {lbreak}
+Ccmx_xp inj_cm cmx_gp {cbreak}
+Ccmx_xn inj_cm cmx_gn {cbreak}
+Xcmx_replica cmx_xp cmx_xn cmx_rop cmx_ron cmx_rop cmx_ron cmx_rfp cmx_rfn vcm cmx_ibr vdd 0 amp
+Icmx_r cmx_ibr 0 2u
+Xcmx_amp cmx_gp cmx_gn cmx_op cmx_on cmx_sp cmx_sn cmx_fp cmx_fn vcm cmx_iba vdd 0 amp
+Lcmx_p cmx_op cmx_sp {lbreak}
+Lcmx_n cmx_on cmx_sn {lbreak}
+Ccmx_p 0 cmx_sp {cbreak}
+Ccmx_n 0 cmx_sn {cbreak}
+Icmx_a cmx_iba 0 2u
+Xcmx_dac 0 0 0 0 vdd cmx_fp cmx_fn cmx_ibd vdd 0 dac
+Icmx_d cmx_ibd 0 2u
+Xcmx_gm vcm vcm cmx_fn cmx_fp 0 vcm cmx_ibg vdd 0 gm
+Icmx_g cmx_ibg 0 2u
+Xcmx_ch2 cmx_op cmx_on cmx_c2p cmx_c2n vdd 0 0 vdd 0 vdd vdd 0 chopper
+Xcmx_skp cmx_c2p cmx_fop cmx_ibp vdd 0 sallen_key
+Xcmx_skn cmx_c2n cmx_fon cmx_ibn vdd 0 sallen_key
+Icmx_p cmx_ibp 0 2u
+Icmx_n cmx_ibn 0 2u
+Ccmx_fop cmx_fop 0 10p
+Ccmx_fon cmx_fon 0 10p
+Xcmx_ch3 cmx_c2p cmx_c2n cmx_c3p cmx_c3n vdd 0 0 vdd 0 vdd vdd 0 chopper
+Xcmx_rc cmx_c3p cmx_c3n cmx_ixp cmx_ixn cmx_ip cmx_in vdd vcm vdd 0 int_rc
+Xcmx_int cmx_ixp cmx_ixn cmx_ip cmx_in cmx_ip cmx_in vcm cmx_ibi vdd 0 integrator
+Icmx_i cmx_ibi 0 2u
 
 * RRL, choppers held, broken at the gm inputs
 Rrrl_bp vcm rrl_inp 500
@@ -120,13 +162,19 @@ Xint_latch int_op int_on 0 int_q vdd 0 latch
 Xint_gm int_op int_on vdd vdd 0 vcm int_ibg vdd 0 gm
 Iint_g int_ibg 0 2u
 
-* integrator common-mode loop, broken at the sense inputs
+* integrator common-mode loop, sense branch: broken at the sense inputs, inputs held
+* Above a few hertz Cint returns the whole output common mode to the input pair, so this loop
+* is split into two branches the same way as the OTA's.
 Ricm_sp vcm icm_sp 100
 Ricm_sn vcm icm_sn 100
 Xicm_rc icm_sp icm_sn icm_xp icm_xn icm_op icm_on 0 vcm vdd 0 int_rc
 Ricm_dcp icm_xp icm_on 100meg
 Ricm_dcn icm_xn icm_op 100meg
-Xicm_amp icm_xp icm_xn icm_op icm_on icm_gp icm_gn vcm icm_ib vdd 0 integrator
+Licm_xp icm_xp icm_hp {lbreak}
+Licm_xn icm_xn icm_hn {lbreak}
+Cicm_xp 0 icm_hp {cbreak}
+Cicm_xn 0 icm_hn {cbreak}
+Xicm_amp icm_hp icm_hn icm_op icm_on icm_gp icm_gn vcm icm_ib vdd 0 integrator
 Licm_p icm_op icm_gp {lbreak}
 Licm_n icm_on icm_gn {lbreak}
 Cicm_p inj_cm icm_gp {cbreak}
@@ -136,6 +184,28 @@ Xicm_latch icm_op icm_on 0 icm_q vdd 0 latch
 Xicm_gm icm_op icm_on vdd vdd 0 vcm icm_ibg vdd 0 gm
 Iicm_g icm_ibg 0 2u
 
+* integrator common-mode loop, Cint branch: broken at the inputs, sense inputs held
+Ricx_sp vcm icx_sp 100
+Ricx_sn vcm icx_sn 100
+Xicx_rc icx_sp icx_sn icx_xp icx_xn icx_op icx_on 0 vcm vdd 0 int_rc
+Ricx_dcp icx_xp icx_on 100meg
+Ricx_dcn icx_xn icx_op 100meg
+Licx_xp icx_xp icx_gp {lbreak}
+Licx_xn icx_xn icx_gn {lbreak}
+Cicx_xp inj_cm icx_gp {cbreak}
+Cicx_xn inj_cm icx_gn {cbreak}
+Xicx_replica icx_xp icx_xn icx_rop icx_ron icx_rop icx_ron vcm icx_ibr vdd 0 integrator
+Iicx_r icx_ibr 0 2u
+Xicx_amp icx_gp icx_gn icx_op icx_on icx_sp icx_sn vcm icx_ib vdd 0 integrator
+Licx_p icx_op icx_sp {lbreak}
+Licx_n icx_on icx_sn {lbreak}
+Cicx_p 0 icx_sp {cbreak}
+Cicx_n 0 icx_sn {cbreak}
+Iicx_b icx_ib 0 2u
+Xicx_latch icx_op icx_on 0 icx_q vdd 0 latch
+Xicx_gm icx_op icx_on vdd vdd 0 vcm icx_ibg vdd 0 gm
+Iicx_g icx_ibg 0 2u
+
 * Sallen-Key op-amp, follower broken at its inverting input, with the filter's own network
 .include filter_network.spice
 
@@ -143,10 +213,10 @@ Iicm_g icm_ibg 0 2u
 set num_threads=1
 ac dec 40 1 1g
 let ota = -(v(ota_xp) - v(ota_xn)) / (v(ota_gp) - v(ota_gn))
-let ota_cmfb = -(v(cm_op) + v(cm_on)) / (v(cm_sp) + v(cm_sn))
+let ota_cmfb = -(v(cm_op) + v(cm_on)) / (v(cm_sp) + v(cm_sn)) - (v(cmx_xp) + v(cmx_xn)) / (v(cmx_gp) + v(cmx_gn))
 let rrl = -(v(rrl_ip) - v(rrl_in)) / (v(rrl_gp) - v(rrl_gn))
 let integrator = -(v(int_xp) - v(int_xn)) / (v(int_gp) - v(int_gn))
-let integrator_cmfb = -(v(icm_op) + v(icm_on)) / (v(icm_gp) + v(icm_gn))
+let integrator_cmfb = -(v(icm_op) + v(icm_on)) / (v(icm_gp) + v(icm_gn)) - (v(icx_xp) + v(icx_xn)) / (v(icx_gp) + v(icx_gn))
 * The filter's C1 returns the output to the op-amp's positive input as well, so its loop gain
 * is the differential input that would return, over the one injected
 let filter = (v(flt_out) - v(flt_y)) / (v(flt_y) - v(flt_gn))

@@ -28,8 +28,9 @@ module trim_sar (
     else en_sync <= {en_sync[0], 1'b1};
 
   // period count after the synchroniser
+  wire running = en_sync[1];
   logic [4:0] period, next_period;
-  always_comb next_period = en_sync[1] && period < RELEASE ? period + 5'd1 : period;
+  always_comb next_period = running && period < RELEASE ? period + 5'd1 : period;
 
   // The outputs are registered from the period that starts, so no decode glitch reaches the
   // analog side. A bit decides at the start of every third period after the settle and the
