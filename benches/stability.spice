@@ -45,11 +45,11 @@ Xota_int ota_ixp ota_ixn ota_ip ota_in ota_ip ota_in vcm ota_ibi vdd 0 integrato
 Iota_i ota_ibi 0 2u
 
 * OTA common-mode loop, sense branch: broken at the sense inputs, amp inputs held
-* The output common mode also returns through Rf to the input pair, whose tail turns it into
-* positive feedback with a loop gain of 25 to 50. Broken at the sense inputs alone, that path
-* stays closed and gives the copy a right-half-plane pole, so T reads negative at DC. Both
-* branches are therefore broken, each in its own copy with the other held, and their return
-* ratios add up to the loop gain at the amplifier output.
+* The output common mode also returns through Rf to the input pair, and the pair's tail turns
+* it into positive feedback with a loop gain of 8 to 100 at DC. A copy broken at the sense inputs
+* alone keeps that path closed, so it has a right-half-plane pole and T reads negative at DC. We
+* break both branches, each in its own copy with the other held, and add their return ratios,
+* which gives the loop gain at the amplifier output.
 Rcm_bp vcm cm_inp 500
 Rcm_bn vcm cm_inn 500
 Xcm_ch1 cm_inp cm_inn cm_c1p cm_c1n vdd 0 0 vdd 0 vdd vdd 0 chopper
@@ -58,6 +58,8 @@ Lcm_xp cm_xp cm_hp {lbreak}
 Lcm_xn cm_xn cm_hn {lbreak}
 Ccm_xp 0 cm_hp {cbreak}
 Ccm_xn 0 cm_hn {cbreak}
+Xcm_replica cm_xp cm_xn cm_rop cm_ron cm_rop cm_ron cm_rfp cm_rfn vcm cm_ibr vdd 0 amp
+Icm_r cm_ibr 0 2u
 Xcm_amp cm_hp cm_hn cm_op cm_on cm_sp cm_sn cm_fp cm_fn vcm cm_iba vdd 0 amp
 Lcm_p cm_op cm_sp {lbreak}
 Lcm_n cm_on cm_sn {lbreak}
@@ -174,6 +176,8 @@ Licm_xp icm_xp icm_hp {lbreak}
 Licm_xn icm_xn icm_hn {lbreak}
 Cicm_xp 0 icm_hp {cbreak}
 Cicm_xn 0 icm_hn {cbreak}
+Xicm_replica icm_xp icm_xn icm_rop icm_ron icm_rop icm_ron vcm icm_ibr vdd 0 integrator
+Iicm_r icm_ibr 0 2u
 Xicm_amp icm_hp icm_hn icm_op icm_on icm_gp icm_gn vcm icm_ib vdd 0 integrator
 Licm_p icm_op icm_gp {lbreak}
 Licm_n icm_on icm_gn {lbreak}
