@@ -16,7 +16,7 @@ build/trim_sar.vvp: rtl/trim_sar.sv tb/trim_sar_cosim.sv
 # start-up transient at typical, with its plot
 sim: all
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt | tee build/startup_tt.log
-	$(PYTHON) -m measure.plot_startup build/signoff/brochop/spec/startup/tt/startup.dat docs/startup_tt.png
+	$(PYTHON) -m measure.plot_startup build/signoff/brochop.sim.startup/spec/startup/tt_sample_1/startup.dat docs/startup_tt.png
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -7,7 +7,7 @@ Xpb ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 
 * same unit as the OTA tail, so the replica tail follows it over temperature
 
 * reference step
-* A supply divider sets 23 mV across Xrs, centred on vdd/2. The step is a resistor ratio, so
+* A supply divider sets 25 mV across Xrs, centred on vdd/2. The step is a resistor ratio, so
 * poly corners cancel and the span only follows the supply (+/-5%).
 Xru1 vdd upper1 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
 Xru2 upper1 upper2 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
@@ -18,7 +18,7 @@ Xru6 upper5 upper6 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
 Xru7 upper6 upper7 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
 Xru8 upper7 upper8 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
 Xru9 upper8 ref_hi vss sky130_fd_pr__res_high_po w=0.35 l=98.5
-Xrs ref_hi ref_lo vss sky130_fd_pr__res_high_po w=0.35 l=23
+Xrs ref_hi ref_lo vss sky130_fd_pr__res_high_po w=0.35 l=25
 Xrl1 ref_lo lower1 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
 Xrl2 lower1 lower2 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
 Xrl3 lower2 lower3 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
@@ -32,7 +32,7 @@ Xrl9 lower8 vss vss sky130_fd_pr__res_high_po w=0.35 l=98.5
 
 * replica of the OTA input pair
 * The pair runs at the OTA pair's current per square, so its current split for the fixed step
-* scales with gm1 and the span stays near 31 Iu / gm1 = 18.8 mV from -40 C to 85 C.
+* scales with gm1 and the span stays near 31 Iu / gm1 = 20.5 mV from -40 C to 85 C.
 Xpt rep_tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 2 uA tail, with its node near the OTA tail level since the gates sit at vdd/2
 Xpra unit_bias ref_lo rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
@@ -44,10 +44,10 @@ Xnb rep_b rep_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58
 Xnbc unit_bias rep_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * takes the smaller replica current back out of unit_bias
 Xnd unit_bias unit_bias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* carries the difference, about 0.36 uA, as 1.5 units
+* carries the difference, about 0.39 uA, as 1.5 units
 
 * unit sinks
-* Iu about 0.24 uA at tt, strong inversion for matching; one instance per unit
+* Iu about 0.26 uA at tt, strong inversion for matching; one instance per unit
 Xu0_0 bit0 unit_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu1_0 bit1 unit_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu1_1 bit1 unit_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

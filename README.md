@@ -31,7 +31,28 @@ Every figure below comes from `signoff run signoff/brochop.toml` on the transist
 extremes. Start-up rows use two fixed mismatch seeds a corner and ota_offset twenty. The noise
 figure is an estimate from .noise with the choppers held.
 
-RESULTS_TABLE
+| Row | Limit | Result | Where | Run |
+|---|---|---|---|---|
+| Gain at 10 Hz, bridge to filter output | 40 dB +/-0.5 dB | 39.90 (ff_cold) to 40.13 dB (ss_hot) | every corner | gain, schematic |
+| Offset after trim, from the CH2 output | within 20 uV | -0.21 to +0.01 uV | every corner, two seeds | startup, schematic |
+| 32 kHz ripple at the CH2 output | at most 5 mV | 0.34 to 0.61 mV | every corner, two seeds | startup, schematic |
+| OTA offset, share of the DAC half-span | at most 80% | 0.3 to 14.4% (half-span 17.2 to 21.4 mV) | every corner, twenty seeds | ota_offset, schematic |
+| Noise, 1 to 200 Hz, input-referred | at most 0.6 uVrms | 0.52 uVrms (estimate from .noise) | ss_hot | noise, schematic |
+| Supply current, bridge excluded | at most 400 uA | 207 to 212 uA | tt, two seeds | startup, schematic |
+| Whole readout after trim, step gain | 40 dB +/-0.5 dB | 39.96 dB at tt; 39.89 to 40.08 dB over all corners | every corner, two seeds | startup, schematic |
+| Phase margin: OTA, OTA CMFB | at least 45 deg | 66.6 to 72.7, 60.6 to 68.5 deg | every corner | stability, schematic |
+| Phase margin: integrator, integrator CMFB | at least 45 deg | 65.9 to 74.1, 92.3 to 98.0 deg | every corner | stability, schematic |
+| Phase margin: RRL, Sallen-Key op-amp | at least 45 deg | 89.4 to 89.6, 58.3 to 72.9 deg | every corner | stability, schematic |
+| Model ripple suppression against transistors | within 3 dB | not built yet (open) | tt | model |
+| Logic bench, reset test, setup, hold, route | 0 failures, 0 unknowns, no negative slack, 0 violations | not built yet (open) | | logic_bench, logic_flow |
+| Noise, stretch | at most 0.4 uVrms | 0.52 uVrms, missed | ss_hot | noise, schematic |
+| Offset, stretch | within 5 uV | -0.21 to +0.01 uV | every corner, two seeds | startup, schematic |
+| Filter offset, input-referred (reported) | none | 33 to 43 uV | every corner, two seeds | startup, schematic |
+
+The offset and ripple figures are those of the schematic. The specification asks for them with the
+RRL core drawn and extracted, which is not done yet, so they are not signed off. In every start-up
+run the trim lands within one code of the code that the OTA offset calls for (13 or 14 against a
+fitted 13.9 to 14.7), and the RRL takes the remaining step of about 1.1 to 1.4 mV.
 
 Rows marked open are listed in signoff/pending with their reasons, together with every part of the
 specification that is not built yet (the loop model, the logic bench and flow, the drawn RRL core,
@@ -75,7 +96,10 @@ corner's supply, CLK and EN come through 1 kohm with 10 ns edges, IBIAS is a 2 u
 100 Mohm beside it, each output carries 10 pF, and decks that measure offset or ripple run with
 reltol = 1e-4.
 
-START_TIMES
+One start-up run (4.55 ms of chopping with the trim co-simulated) took 20.4 to 20.6 minutes at tt,
+19.7 at ss_hot, 19.6 to 19.7 at ss_cold and 19.4 to 20.4 at ff_cold, with all eight start-up runs
+sharing 8 cores in one `signoff run`. A gain run takes about 10 minutes, an ota_offset run about
+30 s. The whole `.ci/run` took 37 minutes on 8 cores and prints its own wall time.
 
 ## Repository
 
