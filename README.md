@@ -34,25 +34,25 @@ figure is an estimate from .noise with the choppers held.
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
 | Gain at 10 Hz, bridge to filter output | 40 dB +/-0.5 dB | 39.90 (ff_cold) to 40.13 dB (ss_hot) | every corner | gain, schematic |
-| Offset after trim, from the CH2 output | within 20 uV | -0.21 to +0.01 uV | every corner, two seeds | startup, schematic |
-| 32 kHz ripple at the CH2 output | at most 5 mV | 0.34 to 0.61 mV | every corner, two seeds | startup, schematic |
-| OTA offset, share of the DAC half-span | at most 80% | 0.3 to 14.4% (half-span 17.2 to 21.4 mV) | every corner, twenty seeds | ota_offset, schematic |
+| Offset after trim, from the CH2 output | within 20 uV | -0.20 to +0.01 uV | every corner, two seeds | startup, schematic |
+| 32 kHz ripple at the CH2 output | at most 5 mV | 0.35 to 0.62 mV | every corner, two seeds | startup, schematic |
+| OTA offset, share of the DAC half-span | at most 80% | 0.3 to 13.4% (half-span 17.0 to 26.9 mV) | every corner, twenty seeds | ota_offset, schematic |
 | Noise, 1 to 200 Hz, input-referred | at most 0.6 uVrms | 0.52 uVrms (estimate from .noise) | ss_hot | noise, schematic |
 | Supply current, bridge excluded | at most 400 uA | 207 to 212 uA | tt, two seeds | startup, schematic |
 | Whole readout after trim, step gain | 40 dB +/-0.5 dB | 39.96 dB at tt; 39.89 to 40.08 dB over all corners | every corner, two seeds | startup, schematic |
-| Phase margin: OTA, OTA CMFB | at least 45 deg | 66.6 to 72.7, 60.6 to 68.5 deg | every corner | stability, schematic |
+| Phase margin: OTA, OTA CMFB | at least 45 deg | 66.6 to 72.7, 59.1 to 68.3 deg | every corner | stability, schematic |
 | Phase margin: integrator, integrator CMFB | at least 45 deg | 65.9 to 74.1, 92.3 to 98.0 deg | every corner | stability, schematic |
 | Phase margin: RRL, Sallen-Key op-amp | at least 45 deg | 89.4 to 89.6, 58.3 to 72.9 deg | every corner | stability, schematic |
 | Model ripple suppression against transistors | within 3 dB | not built yet (open) | tt | model |
 | Logic bench, reset test, setup, hold, route | 0 failures, 0 unknowns, no negative slack, 0 violations | not built yet (open) | | logic_bench, logic_flow |
 | Noise, stretch | at most 0.4 uVrms | 0.52 uVrms, missed | ss_hot | noise, schematic |
-| Offset, stretch | within 5 uV | -0.21 to +0.01 uV | every corner, two seeds | startup, schematic |
+| Offset, stretch | within 5 uV | -0.20 to +0.01 uV | every corner, two seeds | startup, schematic |
 | Filter offset, input-referred (reported) | none | 33 to 43 uV | every corner, two seeds | startup, schematic |
 
 The offset and ripple figures are those of the schematic. The specification asks for them with the
 RRL core drawn and extracted, which is not done yet, so they are not signed off. In every start-up
 run the trim lands within one code of the code that the OTA offset calls for (13 or 14 against a
-fitted 13.9 to 14.7), and the RRL takes the remaining step of about 1.1 to 1.4 mV.
+fitted 13.97 to 14.78), and the RRL takes the rest, up to one DAC step of 1.2 to 1.5 mV.
 
 Rows marked open are listed in signoff/pending with their reasons, together with every part of the
 specification that is not built yet (the loop model, the logic bench and flow, the drawn RRL core,
@@ -91,15 +91,23 @@ reads. Python in measure/ takes the figures from the waveforms and has its own t
 | noise | .noise with the choppers held: the input density near 32 kHz over 1 to 200 Hz, plus the filters' own noise |
 | stability | One .ac run with every loop broken at a gate in its own copy of the circuit |
 
+![Start-up at tt](docs/startup_tt.png)
+
+The figure is the start-up run at tt, seed 1, from the startup bench of `signoff run
+signoff/brochop.toml` on the schematics. The search holds code 16 through the settle, tries each bit
+for two periods and hands over to the RRL at 0.69 ms with code 14. The CH2 trace is the output as
+sampled every 50 ns, so the bands after the 4 mV step at 3.05 ms are the amplifier's settling at
+each chopper edge, which the Sallen-Key filters remove.
+
 The bench conditions follow the plan: the bridge has its own excitation source equal to the
 corner's supply, CLK and EN come through 1 kohm with 10 ns edges, IBIAS is a 2 uA source with
 100 Mohm beside it, each output carries 10 pF, and decks that measure offset or ripple run with
 reltol = 1e-4.
 
-One start-up run (4.55 ms of chopping with the trim co-simulated) took 20.4 to 20.6 minutes at tt,
-19.7 at ss_hot, 19.6 to 19.7 at ss_cold and 19.4 to 20.4 at ff_cold, with all eight start-up runs
-sharing 8 cores in one `signoff run`. A gain run takes about 10 minutes, an ota_offset run about
-30 s. The whole `.ci/run` took 37 minutes on 8 cores and prints its own wall time.
+One start-up run (4.55 ms of chopping with the trim co-simulated) took 17.6 to 17.7 minutes at tt,
+17.0 to 18.1 at ss_hot, 18.4 to 18.7 at ss_cold and 19.0 at ff_cold, with all eight start-up runs
+sharing 8 cores in one `signoff run`. A gain run takes 7 to 8 minutes and an ota_offset run about
+30 s. The whole `.ci/run` took 28 minutes on 8 cores and prints its own wall time.
 
 ## Repository
 
