@@ -28,7 +28,7 @@ def code_at(data, index, threshold):
 
 
 def ideal_code(data, threshold, gain):
-    """The DAC code that nulls the OTA offset, from the CH2 output at each code of the search.
+    """The DAC code that nulls the OTA offset, from the amplifier output at each code of the search.
 
     While CH1 shorts the input, the amplifier output inside the choppers is the gain times the OTA
     offset plus the DAC's, and the DAC's share is linear in the code, so a straight line through

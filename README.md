@@ -95,7 +95,7 @@ reads. Python in measure/ takes the figures from the waveforms and has its own t
 
 The figure is the start-up run at tt, seed 1, from the startup bench of `signoff run
 signoff/brochop.toml` on the schematics. The search holds code 16 through the settle, tries each bit
-for two periods and hands over to the RRL at 0.69 ms with code 14. The CH2 trace is the output as
+for two periods and hands over to the RRL at 0.67 ms with code 14. The CH2 trace is the output as
 sampled every 50 ns, so the bands after the 4 mV step at 3.05 ms are the amplifier's settling at
 each chopper edge, which the Sallen-Key filters remove.
 

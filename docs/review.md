@@ -17,7 +17,7 @@ All figures are from the transistor schematics.
 | R7 | ota_offset by the null method, with known-answer tests in tests/test_null.py | Nulls are found in the amplifier's linear range; the tests catch a swapped sign and a missing crossing |
 | R8 | model_suppression | Not built yet (listed in signoff/pending) |
 | R9 | startup supply current, gain and readout rows, with the bridge on its own excitation source | Supply current 207 to 212 uA at tt, bridge excluded |
-| R10 | null_run and null_run_tight at tt (runs/review/null.txt) | 0.0350 uV at reltol = 1e-4 and 0.0358 uV at 1e-5: under 0.5 uV, and 0.0009 uV apart |
+| R10 | null_run and null_run_tight at tt (runs/review/null.txt) | 0.0355 uV at reltol = 1e-4 and 0.0358 uV at 1e-5: under 0.5 uV, and 0.0003 uV apart |
 | R11 | .ci/run prints its wall time; start-up minutes in the README | The whole run took 28 minutes on 8 cores; start-up runs take 17.0 to 19.0 minutes each |
 | S1 | DAC unit current from a replica of the input pair; a run per temperature direction | The replica DAC spanned 19.6, 18.9 and 18.8 mV at -40, 27 and 85 C (tt) in its block bench, before the step was raised by 8.7%. The run that holds a code across temperature is not run yet and is listed in signoff/pending |
 | S2 | startup with the extracted rrl_core | The core is not drawn yet; listed in signoff/pending |
