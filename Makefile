@@ -2,9 +2,14 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/brochop.toml
 CORNERS := tt ss_hot ss_cold ff_cold
+CROSSINGS := ss_cold_low ss_hot_low fs_hot ff_hot ff_cold_high
+BLOCK_BENCHES := amp_tb dac_tb gm_tb integrator_tb latch_tb chopper_tb clockgen_tb opamp2_tb sallen_key_tb bias_tb
 PYTHON ?= python3
 
-.PHONY: all sim check test signoff review review-amp review-chopper review-sallen-key null clean
+PDK_ROOT ?= /opt/pdk
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all layout sim check test signoff review review-amp review-chopper review-sallen-key review-crossings null clean
 
 all: build/trim_sar.vvp
 
@@ -13,26 +18,37 @@ build/trim_sar.vvp: rtl/trim_sar.sv tb/trim_sar_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ tb/trim_sar_cosim.sv rtl/trim_sar.sv
 
+# drawn RRL core
+layout: build/rrl_core.gds
+
+# Magic goes on past a Tcl error, so the old GDS is removed first and the new one must exist.
+build/rrl_core.gds: layout/rrl_core.tcl
+	@mkdir -p build
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/rrl_core.tcl </dev/null > build/rrl_core.magic.log 2>&1
+	@test -f $@ || { grep -i error build/rrl_core.magic.log; echo "layout/rrl_core.tcl wrote no GDS"; exit 1; }
+
 # start-up transient at typical, with its plot
 sim: all
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt | tee build/startup_tt.log
-	$(PYTHON) -m measure.plot_startup build/signoff/brochop.sim.startup/spec/startup/tt_sample_1/startup.dat docs/startup_tt.png
+	$(PYTHON) -m measure.plot_startup build/signoff/brochop.sim.startup/spec/startup/tt_sample_1/startup.dat doc/startup_tt.png
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	@for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 check: test signoff
 
 # review runs, recorded under runs/review
-review: review-amp review-chopper review-sallen-key null
+review: review-amp review-chopper review-sallen-key review-crossings null
 
 review-amp: all
 	@mkdir -p runs/review
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) amp_tb --corner $$corner; done | tee runs/review/amp.txt
+	(for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) amp_tb --corner $$corner; done; \
+	 for corner in $(CROSSINGS); do $(SIGNOFF) sim review/crossings.toml amp_tb --corner $$corner; done) | tee runs/review/amp.txt
 
 review-chopper: all
 	@mkdir -p runs/review
@@ -41,6 +57,12 @@ review-chopper: all
 review-sallen-key: all
 	@mkdir -p runs/review
 	$(SIGNOFF) sim $(CONFIG) opamp2_tb --corner ss_cold | tee runs/review/opamp2.txt
+
+# every block bench once at each crossing of the locked corners
+review-crossings: all
+	@mkdir -p runs/review
+	for bench in $(BLOCK_BENCHES); do for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim review/crossings.toml $$bench --corner $$corner; done; done | tee runs/review/crossings.txt
 
 null: all
 	@mkdir -p runs/review

@@ -46,13 +46,88 @@ Cfout_n fout_n 0 10p
 
 .control
 set num_threads=1
-noise v(xdut.amp_p, xdut.amp_n) Vin lin 3 31k 33k
+set wr_singlescale
+set wr_vecnames
+
+* filter noise, from the separate pair
 noise v(fout_p, fout_n) Vfilter lin 200 1 200
-let density = noise1.inoise_spectrum[1]
-let filter = noise4.onoise_total / 100
-let density_nv = density * 1e9
-let filter_uvrms = filter * 1e6
-let noise_uvrms = 1e6 * sqrt(density * density * 199 + filter * filter)
-print density_nv filter_uvrms noise_uvrms
+let filter_total = noise2.onoise_total / 100
+set filter = "$&filter_total"
+if filter_total <= 0
+  echo "error: no filter noise"
+  set failed = 1
+end
+set spectrum_number = 3
+op
+set supply = "$&v(vdd)"
+
+* Codes 3 and 28 are the ends of the trim window. An OTA offset of up to 80% of the half-span
+* asks for a level (2 code - 31)/31 of up to +/-0.8, and the nearest codes to that are 3 and 28
+* (+/-0.806), while 4 and 27 are the last codes inside it. Code 16 is the middle.
+* Each code runs at its own null, found by a sweep of the bridge input. The 2 mV steps keep the
+* run short, and the output stays linear for about 14 mV on either side of the null.
+set worst = 0
+foreach code 3 16 28
+  let bits = $code
+  foreach bit 4 3 2 1 0
+    let weight = 2^$bit
+    let level = floor(bits / weight)
+    let bits = bits - level * weight
+    let bit_v = level * $supply
+    alter Vd$bit dc = $&bit_v
+  end
+
+  * null, with 1 V standing for a crossing not found
+  dc Vin -36m 36m 2m
+  let out = v(xdut.amp_p) - v(xdut.amp_n)
+  let null = 1
+  meas dc null when out=0
+  set null_v = "$&null"
+  if abs(null) > 0.1
+    echo "error: no null at code $code"
+    set failed = 1
+  end
+  alter Vin dc = $null_v
+
+  * the residual output shows that the amplifier sits at the null
+  op
+  let residual = v(xdut.amp_p) - v(xdut.amp_n)
+  if abs(residual) > 10m
+    echo "error: code $code leaves $&residual V at the output"
+    set failed = 1
+  end
+
+  * density near 32 kHz, from this code's own spectrum plot, which also goes to a file with
+  * every device's share for the contribution table
+  noise v(xdut.amp_p, xdut.amp_n) Vin lin 3 31k 33k 1
+  set spectrum = noise$spectrum_number
+  setplot $spectrum
+  wrdata noise_code{$code}.dat all
+  let frequency = {$spectrum}.frequency[1]
+  let density = {$spectrum}.inoise_spectrum[1]
+  let next = $spectrum_number + 2
+  set spectrum_number = "$&next"
+  if abs(frequency - 32k) > 1 | density <= 0
+    echo "error: no noise density at code $code"
+    set failed = 1
+  else
+    let null_mv = $null_v * 1e3
+    let density_nv = density * 1e9
+    let figure = 1e6 * sqrt(density * density * 199 + $filter * $filter)
+    echo "null_mv_code$code = $&null_mv"
+    echo "density_nv_code$code = $&density_nv"
+    echo "noise_uvrms_code$code = $&figure"
+    if figure > $worst
+      set worst = "$&figure"
+    end
+  end
+end
+
+* the worst code, printed only when every code was measured
+let filter_uvrms = $filter * 1e6
+echo "filter_uvrms = $&filter_uvrms"
+if $?failed = 0
+  echo "noise_uvrms = $worst"
+end
 .endc
 .end

@@ -11,5 +11,6 @@
 .include ../circuit/int_rc.spice
 .include ../circuit/integrator.spice
 .include ../circuit/gm.spice
+.include ../circuit/rrl_core.spice
 .include ../circuit/latch.spice
 .include ../circuit/readout.spice

@@ -45,12 +45,4 @@ xt1p in_p short_b out_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.
 xt2n in_p short out_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xt2p in_p short_b out_n vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* estimated wire load
-cw1 g1 vss 10f
-cw2 g1_b vss 10f
-cw3 g2 vss 10f
-cw4 g2_b vss 10f
-cw5 out_p vss 10f
-cw6 out_n vss 10f
-
 .ends chopper

@@ -35,16 +35,48 @@ Xrl9 lower8 vss vss sky130_fd_pr__res_high_po w=0.35 l=98.5
 * scales with gm1 and the span stays near 31 Iu / gm1 = 20.5 mV from -40 C to 85 C.
 Xpt rep_tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 2 uA tail, with its node near the OTA tail level since the gates sit at vdd/2
-Xpra unit_bias ref_lo rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
+Xpra unit_ref ref_lo rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
 * W/L 20 at 1 uA matches the OTA pair's 480 at 24 uA; 1280 um2 keeps the step error near 2%
 Xprb rep_b ref_hi rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * difference of the replica currents
 Xnb rep_b rep_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xnbc unit_bias rep_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* takes the smaller replica current back out of unit_bias
-Xnd unit_bias unit_bias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xnbc unit_ref rep_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* takes the smaller replica current back out of unit_ref
+Xnd unit_ref unit_ref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * carries the difference, about 0.39 uA, as 1.5 units
+
+* unit bias filter
+* The reference and replica noise reach the folding nodes in proportion to the code's imbalance,
+* so the unit gates sit behind a low-pass near 3 kHz, well below the 32 kHz chopping frequency.
+* The resistor carries no current and leaves the mirror ratio alone. It settles with a 60 us time
+* constant, about a sixth of the time from supply ramp to the first trial of the trim.
+Xrf1 unit_ref filter1 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
+Xrf2 filter1 filter2 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
+Xrf3 filter2 filter3 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
+Xrf4 filter3 filter4 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
+Xrf5 filter4 filter5 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
+Xrf6 filter5 filter6 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
+Xrf7 filter6 filter7 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
+Xrf8 filter7 filter8 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
+Xrf9 filter8 filter9 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
+Xrf10 filter9 filter10 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
+Xrf11 filter10 filter11 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
+Xrf12 filter11 filter12 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
+Xrf13 filter12 filter13 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
+Xrf14 filter13 filter14 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
+Xrf15 filter14 filter15 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
+Xrf16 filter15 filter16 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
+Xrf17 filter16 filter17 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
+Xrf18 filter17 filter18 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
+Xrf19 filter18 filter19 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
+Xrf20 filter19 unit_bias vss sky130_fd_pr__res_high_po w=0.35 l=98.5
+* 2 Mohm
+Xcf1 vss unit_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xcf2 vss unit_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xcf3 vss unit_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xcf4 vss unit_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* gate capacitance, about 6.5 pF each in inversion; the oxide gives four times the MIM density
 
 * unit sinks
 * Iu about 0.26 uA at tt, strong inversion for matching; one instance per unit
@@ -104,7 +136,7 @@ Xpi3 d3_b d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 Xni4 d4_b d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpi4 d4_b d4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-Cunit_bias unit_bias vss 20f
+Cunit_ref unit_ref vss 20f
 * estimated wire load
 Cbit4 bit4 vss 10f
 * estimated wire load

@@ -53,16 +53,4 @@ Xpmn mirror_n drain_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.1
 Xnqn mirror_n mirror_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xnon out_n mirror_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-Cgate_p gate_p vss 5f
-* estimated wire load
-Cgate_n gate_n vss 5f
-* estimated wire load
-Csource_p source_p vss 5f
-* estimated wire load
-Csource_n source_n vss 5f
-* estimated wire load
-Cout_p out_p vss 10f
-* estimated wire load
-Cout_n out_n vss 10f
-* estimated wire load
 .ends gm

@@ -91,9 +91,4 @@ xsp2 x_p rst_b out_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 
 xsn1 x_n rst out_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsn2 x_n rst_b out_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated wire load
-cw1 x_p vss 20f
-cw2 x_n vss 20f
-cw3 rst_b vss 5f
-
 .ends int_rc

@@ -28,19 +28,18 @@ Xfilter_p ch2_p outp ib_skp vdd vss sallen_key
 Xfilter_n ch2_n outn ib_skn vdd vss sallen_key
 
 * ripple-reduction loop
-* gm's outputs go to the opposite folding nodes, so a positive integrator output pulls the
-* amplifier output down
-Xch3 ch2_p ch2_n ch3_p ch3_n ph1 ph1_b ph2 ph2_b vss vdd vdd vss chopper
-Xint_rc ch3_p ch3_n ix_p ix_n int_p int_n rst vcm vdd vss int_rc
-Xint ix_p ix_n int_p int_n int_p int_n vcm ib_int vdd vss integrator
-Xgm int_p int_n fold_n fold_p gm_on vcm ib_gm vdd vss gm
+Xrrl ch2_p ch2_n ph1 ph1_b ph2 ph2_b rst gm_on vcm ib_int ib_gm fold_p fold_n int_p int_n vdd vss rrl_core
 Xlatch int_p int_n lclk cmp vdd vss latch
 
 * estimated wire loads
+* The chopper cell carries no wire load of its own, because CH3 inside rrl_core is drawn and
+* extracted. CH1's and CH2's output wires are here, and their short gate nets are left out.
 Cw_amp_p amp_p vss 40f
 Cw_amp_n amp_n vss 40f
-Cw_ch2_p ch2_p vss 40f
-Cw_ch2_n ch2_n vss 40f
+Cw_c1_p c1_p vss 10f
+Cw_c1_n c1_n vss 10f
+Cw_ch2_p ch2_p vss 50f
+Cw_ch2_n ch2_n vss 50f
 Cw_fold_p fold_p vss 20f
 Cw_fold_n fold_n vss 20f
 Cw_int_p int_p vss 20f

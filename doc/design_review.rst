@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed by reading, before any circuit existed, and again later from the
-specification alone. Each row is a case that breaks the plan as first written, the fix that the
+specification alone. The V rows come from a later reading of the first working readout, with
+short runs at ss_hot and at crossings outside the four locked corners. Each row is a case that breaks the plan as first written, the fix that the
 plan now carries, and the test or run that must show the fix. Results of those runs are kept in
-docs/review.md.
+the review results (doc/review.md).
 
 .. list-table::
    :header-rows: 1
@@ -81,12 +82,61 @@ docs/review.md.
      - High
      - Unit current from a replica of the input pair at its current density, so the span tracks
        gm1; no span sized for -40 C alone
-     - A run per temperature direction that holds a code trimmed at one extreme and checks
-       ripple at the other (listed as open)
+     - dac_temperature row: trim at one extreme with 9 mV of added offset, hold the code at the
+       other, ripple at the CH2 output, both directions
    * - S2
      - Offset and ripple rows could pass on the schematic RRL core while layout asymmetry in CH3
        and the integrator adds ripple
      - High
-     - The startup bench takes the extracted rrl_core netlist once drawn and fails while it is
-       missing; offset and ripple stay open until then
-     - startup with the extracted core (listed as open)
+     - rrl_core drawn in Magic and given its layout key, so the startup bench takes the
+       extracted netlist
+     - startup rows on the extracted core; rrl_core configuration (drc, lvs, pex, core_ripple)
+   * - V1
+     - Every DAC unit hangs on one bias node, so its noise reaches the folding nodes in
+       proportion to abs(2 code - 31): 1.06 uVrms at code 0 at ss_hot
+     - High
+     - The unit bias is low-passed well below 32 kHz; noise is measured at both ends of the code
+       window that the ota_offset row allows and at mid code, each at its null
+     - noise bench prints each code and the worst as noise_uvrms
+   * - V2
+     - OTA cascodes and CMFB sinks leave saturation at fs and ff, 85 C, 1.71 V, passives low:
+       loop gain 39.3 dB and CMFB margin 38.8 deg at fs_hot
+     - High
+     - Cascode bias, cascode widths and CMFB sinks resized for headroom hot
+     - amp_tb at the four corners and five crossings (make review-amp)
+   * - V3
+     - The folding sinks give 42% of the noise power at ss_hot, so the noise row has 12% margin
+     - Medium
+     - See the review results: degeneration of the sinks, aimed at the stretch row
+     - noise contribution table of the ss_hot run; noise_stretch printed
+   * - V4
+     - The margin formula read 270 deg for a wrong-sign loop and took only the first crossing;
+       the loop copies used ideal bias sources and a lumped filter
+     - High
+     - measure/stability.py fails unless the low-frequency loop gain is above 1 near 0 deg,
+       wraps the phase and takes the worst crossing; one fixture for the four amplifier copies,
+       fed by the bias cell
+     - tests/test_stability.py; stability at every corner; planted fault gm_outputs_crossed
+   * - V5
+     - Offset was referred by a fixed gain of 100, so a readout at half gain reported half its
+       offset
+     - Medium
+     - Offset referred by the CH2 step gain of the same run
+     - tests/test_startup.py: the same CH2 offset at gain 50 reads twice that at gain 100
+   * - V6
+     - The locked corners never pair 85 C with fast NMOS or passives with the other transistor
+       corner
+     - Medium
+     - Every block bench once at five crossings (review/crossings.toml)
+     - make review-crossings, runs/review/crossings.txt and amp.txt
+   * - V7
+     - Offset and ripple passed on the schematic core
+     - High
+     - rrl_core drawn and extracted, with its layout key in the readout's configuration
+     - startup rows on the extracted core; rrl_core drc, lvs, pex and core_ripple
+   * - V8
+     - One whole run was about 160 CPU-minutes, too long for a 2-core machine
+     - Medium
+     - Start-up and gain decks on KLU with a 200 ns step, checked against the null run; faults
+       aimed at stability and lvs
+     - .ci/run prints its wall time and core count; the sum of run times is in the README

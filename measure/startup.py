@@ -9,7 +9,6 @@ from .waveform import MeasureError, environment_folder, fourier_amplitude, read_
 
 CHOP_HZ = 32e3
 PERIOD = 1 / CHOP_HZ
-NOMINAL_GAIN = 100
 WINDOW_END = 3e-3  # after EN
 PERIODS = 10
 STEP_SETTLE = 1.5e-3  # bridge step to the end of the run
@@ -60,16 +59,21 @@ def measure(data, vdd):
     if t[-1] < stop + STEP_SETTLE - PERIOD / 100:
         raise MeasureError("the run ends before the bridge step has settled")
     gain = step_gain(t, data["bridge"], data["out"], stop, t[-1], PERIODS * PERIOD)
+    # offsets are referred by the amplifier gain of this same run, from the CH2 step
+    ch2_gain = step_gain(t, data["bridge"], data["ch2"], stop, t[-1], PERIODS * PERIOD)
+    if not ch2_gain > 0:
+        raise MeasureError(f"the CH2 output moves {ch2_gain:g} times the bridge step, so no offset can be referred")
     out_before = window_mean(t, data["out"], start, stop)
     ch2_mean = window_mean(t, data["ch2"], start, stop)
     index = int(np.searchsorted(t, stop))
-    code, lsb = ideal_code(data, threshold, NOMINAL_GAIN)
+    code, lsb = ideal_code(data, threshold, ch2_gain)
     return {
-        "offset_uv": ch2_mean / NOMINAL_GAIN * 1e6,
+        "offset_uv": ch2_mean / ch2_gain * 1e6,
         "ripple_mv": fourier_amplitude(t, data["ch2"], CHOP_HZ, start, PERIODS) * 1e3,
         "idd_ua": window_mean(t, data["idd"], start, stop) * 1e6,
         "step_gain_db": to_db(gain),
-        "filter_offset_uv": (out_before - ch2_mean) / NOMINAL_GAIN * 1e6,
+        "ch2_gain_db": to_db(ch2_gain),
+        "filter_offset_uv": (out_before - ch2_mean) / ch2_gain * 1e6,
         "trim_code": code_at(data, index, threshold),
         "ideal_code": code,
         "dac_step_uv": lsb * 1e6,

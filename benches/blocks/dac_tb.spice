@@ -43,7 +43,7 @@ rintn s3n vcm 1Meg
 .ends readout
 
 * bridge near vdd/2, swept differentially around a preset near each null
-.param preset_span=18.5m
+.param preset_span=20.5m
 .param preset_lsb=0.6m
 vbc bc 0 {vdd/2}
 vbd bd 0 0

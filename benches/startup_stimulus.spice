@@ -1,0 +1,32 @@
+* start-up stimulus: supplies, bridge stepped at t_step, clock, enable at t_en, bias, loads
+* supplies, ramped together
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vexc exc 0 pwl(0 0 10u {vdd})
+
+* bridge of four 1 kohm arms, dR/R stepped so the open-circuit output steps by 4 mV
+Vx x 0 pwl(0 0 {t_step} 0 {t_step + 1u} {step/vdd})
+Rarm1 exc inp r='1k*(1 - v(x))'
+Rarm2 inp 0 r='1k*(1 + v(x))'
+Rarm3 exc inn r='1k*(1 + v(x))'
+Rarm4 inn 0 r='1k*(1 - v(x))'
+
+* clock, enable and bias reference
+Vclk clk_src 0 pulse(0 {vdd} 0 10n 10n {15.625u - 10n} 31.25u)
+Rclk clk_src clk 1k
+Ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 10n} {vdd})
+Ren en_src en 1k
+Ibias vdd_bias ibias 2u
+Vbias_src vdd_bias 0 {vdd}
+Rbias_leak ibias 0 100meg
+
+Xdut vdd 0 inp inn outp outn clk en ibias done code4 code3 code2 code1 code0 brochop
+
+* loads
+Coutp outp 0 10p
+Coutn outn 0 10p
+Cdone done 0 10p
+Ccode4 code4 0 10p
+Ccode3 code3 0 10p
+Ccode2 code2 0 10p
+Ccode1 code1 0 10p
+Ccode0 code0 0 10p

@@ -1,0 +1,20 @@
+# amp: cascodes out of saturation with fast nfets at 85 C
+
+## What failed
+
+At the fs and ff crossings (85 C, 1.71 V, passives low) the open-loop gain fell from 101 dB at tt to 79 dB, and the loop gain to 39.3 dB at fs_hot against 40 dB. The pfet cascodes had 0.14 V across them against 0.37 V of Vdsat, and the CMFB sinks sat at 0.52 V against 0.53 V of Vdsat.
+
+## Cause
+
+The cascode headroom is Vsg of the output device plus Vsg of the cascode minus Vsg of the regular-Vt diode that set bias_cp. The lvt pfet threshold falls to 0.20 V at fs 85 C while the regular pfet stays near 0.9 V, so the two lvt terms shrank and the diode term did not. The cascodes were also narrow (w = 10, l = 2), with a large overdrive at 9 uA. The CMFB sinks (w = 1, l = 6) needed 0.64 V of overdrive for their 5 uA, more than the 0.52 V at the folding nodes.
+
+## Fix
+
+| Device | Before | After | Reason |
+|---|---|---|---|
+| Xpp, bias_cp diode | regular pfet, w = 10, l = 1 | lvt pfet, w = 1, l = 2 | same Vt as the cascode, so the top loads get about one overdrive difference (0.18 to 0.26 V) at every corner |
+| Xpcp, Xpcn, cascodes | w = 10 | w = 40 | Vdsat 0.17 V at fs 85 C |
+| Xpop, Xpon, output devices | w = 30 | w = 12 | 0.5 V of Vsg at fs 85 C and no more than 0.88 V at ss_cold, which keeps the nfet cascodes at 0.24 V |
+| Xnkp, Xnkn, CMFB sinks | w = 1 | w = 2 | Vdsat 0.38 V against 0.46 V at ff 85 C, and cm_ctl still at 0.70 V at ss_cold for the sense drains |
+
+The loop gain is now 55.7 dB or more at every corner and crossing. The tightest device is a top load at ss_cold, with 0.18 V across it against 0.13 V of Vdsat.
