@@ -17,9 +17,8 @@ Xnt bias_top bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8
 Xptd bias_top bias_top vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * reference of the top loads, strong inversion
 Xnp bias_cp bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpp bias_cp bias_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* lvt like the cascodes, so their thresholds cancel; the narrow diode's extra overdrive leaves
-* 0.18 to 0.26 V across the top loads at every corner
+Xpp bias_cp bias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* regular pfet Vsg leaves about 0.3 V across the top loads
 Xpq bias_t ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xnq bias_t bias_t vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * low-Vdsat reference for the nfet CMFB tails
@@ -35,27 +34,24 @@ Xp1n fold_n in_n tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69
 Xnsp fold_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=42 l=4 ad=12.18 as=12.18 pd=84.58 ps=84.58
 * 24 uA fixed; the dac and gm take about 5 uA more from each node, the CMFB sinks the rest
 Xnsn fold_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=42 l=4 ad=12.18 as=12.18 pd=84.58 ps=84.58
-Xnkp fold_p cm_ctl vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* CMFB sink, 4 uA at tt; strong inversion holds cm_ctl between 0.70 V (ss_cold) and 0.94 V
-* (fs 85 C) for the sense drains, while Vdsat stays 80 mV or more below the folding nodes
-Xnkn fold_n cm_ctl vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xnkp fold_p cm_ctl vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CMFB sink, 4 uA at tt; strong inversion puts cm_ctl near 1 V (0.82 V at ss_cold) for the sense drains
+Xnkn fold_n cm_ctl vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascodes and top loads
 Xncp mid_p bias_cn fold_p vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 9 uA, intrinsic gain near 300 sets the first-stage gain
 Xncn mid_n bias_cn fold_n vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xpcp mid_p bias_cp load_p vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* wide for a Vdsat of 0.17 V at fs 85 C, where the output device leaves the least room
-Xpcn mid_n bias_cp load_n vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xpcp mid_p bias_cp load_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xpcn mid_n bias_cp load_n vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xplp load_p bias_top vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
 * 9 uA fixed, regular pfet for its smaller mismatch (0.1 mV at the input)
 Xpln load_n bias_top vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * output stage
-Xpop out_p mid_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* gm2 about 0.16 mS at 21 uA; narrow for Vsg, which holds mid at 1.21 V or less (fs 85 C) for
-* the pfet cascodes and 0.83 V or more (ss_cold) for the nfet cascodes
-Xpon out_n mid_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xpop out_p mid_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* gm2 about 0.23 mS at 21 uA; its Vsg puts mid near 1.18 V, inside the cascode headroom
+Xpon out_n mid_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 Xnop out_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
 * 21 uA class-A sink, pulls 5 pF of load through 0.5 V in well under 1 us
 Xnon out_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
@@ -124,20 +120,15 @@ Xpm2 cm_ctl cm_up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd
 * CMFB integrating node
 * cm_ctl takes the pfet sense current in and the nfet sense current out, so it integrates their
 * difference. The CMFB sinks then take whatever the dac and gm leave and the output common mode
-* stays within 15 mV of vcm. The series RC gives the loop a zero near 0.3 MHz and caps its gain
-* above it; a diode load here left 0.1 V to 0.3 V of common-mode error. With low passives the
-* zero moves up, and the mirror and output poles near the crossover need it this low.
+* stays within 15 mV of vcm. The series RC gives the loop a zero near 0.6 MHz and caps its gain
+* above it; a diode load here left 0.1 V to 0.3 V of common-mode error.
 Xrc1 cm_ctl cm_zero vss sky130_fd_pr__res_high_po w=0.35 l=49.2
-* 50 kohm sets the CMFB unity-gain frequency near 1.9 MHz
+* 50 kohm sets the CMFB unity-gain frequency near 1.5 MHz
 Xco1 cm_zero vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 Xco2 cm_zero vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 Xco3 cm_zero vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 Xco4 cm_zero vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-Xco5 cm_zero vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-Xco6 cm_zero vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-Xco7 cm_zero vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-Xco8 cm_zero vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-* 10.8 pF in eight plates
+* 5.4 pF in four plates
 
 Cmid_p mid_p vss 10f
 * estimated wire load

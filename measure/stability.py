@@ -16,6 +16,13 @@ SIGN_TOLERANCE_DEG = 20
 # cell. Both must agree wherever the response is above -60 dB.
 COPY_TOLERANCE = 1e-3
 COPY_FLOOR = 1e-3
+# A loop that is not negative feedback at low frequency has no phase margin. It is printed as
+# this figure, so that its row fails on a number rather than on a missing value.
+NO_MARGIN_DEG = -180.0
+
+
+class NotNegativeFeedback(MeasureError):
+    """The loop gain at the bottom of the sweep is not a real gain above 1."""
 
 
 def wrap_degrees(phase):
@@ -36,7 +43,7 @@ def margins(frequency, ratio):
 
     low_phase = math.degrees(np.angle(ratio[0]))
     if abs(ratio[0]) <= 1 or abs(low_phase) > SIGN_TOLERANCE_DEG:
-        raise MeasureError(
+        raise NotNegativeFeedback(
             f"at {frequency[0]:g} Hz the loop gain is {abs(ratio[0]):.3g} at {low_phase:.1f} deg, where negative "
             f"feedback needs a gain above 1 within {SIGN_TOLERANCE_DEG} deg of 0"
         )
@@ -99,27 +106,33 @@ def read_copy(path):
 
 def measure(folder):
     """Worst margin and its crossover of every loop, and the errors of those that can't be measured."""
-    figures, errors = {}, []
+    figures, errors, notes = {}, [], []
     for loop in LOOPS:
         path = os.path.join(folder, f"stability_{loop}.dat")
         try:
             if loop == "filter":
                 check_copy(*read_copy(os.path.join(folder, "stability_filter_cell.dat")))
             frequency, margin = worst_margin(*read_loop(path))
+        except NotNegativeFeedback as error:
+            figures[f"{loop}_pm_deg"] = NO_MARGIN_DEG
+            notes.append(f"{loop}: {error}, so it has no phase margin and {NO_MARGIN_DEG:g} deg is printed")
+            continue
         except MeasureError as error:
             errors.append(f"{loop}: {error}")
             continue
         figures[f"{loop}_pm_deg"] = margin
         figures[f"{loop}_crossover_hz"] = frequency
-    return figures, errors
+    return figures, errors, notes
 
 
 def main():
     try:
-        figures, errors = measure(environment_folder())
+        figures, errors, notes = measure(environment_folder())
     except MeasureError as error:
-        figures, errors = {}, [str(error)]
+        figures, errors, notes = {}, [str(error)], []
     report(figures)
+    for note in notes:
+        print(f"note: stability measure: {note}")
     for error in errors:
         print(f"error: stability measure: {error}")
     if errors:

@@ -189,3 +189,22 @@ def test_filter_without_the_cell_check_fails(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out
     assert "filter_pm_deg" not in printed
     assert "error: stability measure: filter:" in printed
+
+
+def test_wrong_sign_loop_is_printed_as_no_margin(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, stability.LOOPS)
+    write_loop(tmp_path / "stability_rrl.dat", -two_pole())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    stability.main()
+    printed = capsys.readouterr().out
+    assert "rrl_pm_deg = -180" in printed
+    assert "ota_pm_deg = 51.9" in printed
+    assert "note: stability measure: rrl: at 0.001 Hz the loop gain is 1e+03 at 180.0 deg" in printed
+
+
+def test_loop_below_unity_at_low_frequency_is_printed_as_no_margin(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, stability.LOOPS)
+    write_loop(tmp_path / "stability_integrator.dat", two_pole(gain=1e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    stability.main()
+    assert "integrator_pm_deg = -180" in capsys.readouterr().out

@@ -18,3 +18,14 @@ The cascode headroom is Vsg of the output device plus Vsg of the cascode minus V
 | Xnkp, Xnkn, CMFB sinks | w = 1 | w = 2 | Vdsat 0.38 V against 0.46 V at ff 85 C, and cm_ctl still at 0.70 V at ss_cold for the sense drains |
 
 The loop gain is now 55.7 dB or more at every corner and crossing. The tightest device is a top load at ss_cold, with 0.18 V across it against 0.13 V of Vdsat.
+
+## Withdrawn
+
+The whole sign-off run with this fix failed two rows that the amp_tb runs had not covered. At
+ss_cold, mismatch seed 2, the start-up run settled with a gain of 35.7 dB at the CH2 output and
+39.1 dB at the filter output (readout row 39.5 dB at least), 20 uA less supply current and 3 mV
+of filter offset. At ff_cold the ota_offset run of seed 16 found the output crossing zero more than
+once. The narrower output devices and the lvt bias diode leave the top loads with 0.18 V against
+0.13 V of Vdsat at ss_cold, so a mismatch draw tips one side out of saturation. The amplifier is
+back to its first sizes, and the crossing case stays open with its figure (loop gain 39.3 dB at
+fs_hot) until a sizing passes every corner, seed and crossing together.

@@ -11,3 +11,9 @@ The CMFB loop is two integrators (cm_ctl and the Miller capacitors) with one zer
 ## Fix
 
 The RC capacitor is 10.8 pF in eight plates, which halves the zero frequency without changing the gain above it. The CMFB margin is now 47.6 degrees or more at every corner and crossing, lowest at fs_hot and ff_hot.
+
+## Withdrawn
+
+This capacitor came with the headroom fix of the cascodes (notes/amp-cascode-headroom-hot.md) and
+was taken out with it, so the CMFB margin at the low-passive crossings is again 38.8 to 41.5
+degrees. It stays open with that figure.
