@@ -20,6 +20,7 @@ brochop start-up: trim at enable, RRL, balanced bridge to 3 ms after EN, then a 
 .control
 set num_threads=1
 run
+linearize
 let ch2 = v(xdut.xreadout.ch2_p) - v(xdut.xreadout.ch2_n)
 let out = v(outp) - v(outn)
 let amp = v(xdut.xreadout.amp_p) - v(xdut.xreadout.amp_n)
