@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 
+from .startup import code_at
 from .waveform import MeasureError, environment_folder, fourier_amplitude, read_table, report
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -39,7 +40,7 @@ def trimmed_code(data, vdd):
             raise MeasureError(f"the trim data has no {name} column")
     if not data["done"][-1] > LEVEL * vdd:
         raise MeasureError("DONE is still low at the end of the trim run")
-    return sum(int(data[f"code{bit}"][-1] > LEVEL * vdd) << bit for bit in range(5))
+    return code_at(data, -1, LEVEL * vdd)
 
 
 def code_parameters(code):

@@ -1,10 +1,10 @@
 # Review results
 
-Each finding of the design review (doc/design_review.rst) has a test or run that shows its fix.
+Each finding of the design review (the design review in doc/) has a test or run that shows its fix.
 This table gives that run and what it printed last. Block benches were run with
 `signoff sim signoff/brochop.toml BENCH --corner CORNER` through `make review`, and their output is
 kept in runs/review/. Rows of the whole readout come from `signoff run signoff/brochop.toml`.
-All figures are from the transistor schematics.
+R and S rows were last run on the transistor schematics; V rows name their runs, which hold the extracted rrl_core where the bench contains it.
 
 | # | Test or run | Result |
 |---|---|---|
@@ -19,5 +19,13 @@ All figures are from the transistor schematics.
 | R9 | startup supply current, gain and readout rows, with the bridge on its own excitation source | Supply current 207 to 212 uA at tt, bridge excluded |
 | R10 | null_run and null_run_tight at tt (runs/review/null.txt) | 0.0355 uV at reltol = 1e-4 and 0.0358 uV at 1e-5: under 0.5 uV, and 0.0003 uV apart |
 | R11 | .ci/run prints its wall time; start-up minutes in the README | The whole run took 28 minutes on 8 cores; start-up runs take 17.0 to 19.0 minutes each |
-| S1 | DAC unit current from a replica of the input pair; a run per temperature direction | The replica DAC spanned 19.6, 18.9 and 18.8 mV at -40, 27 and 85 C (tt) in its block bench, before the step was raised by 8.7%. The run that holds a code across temperature is not run yet and is listed in signoff/pending |
-| S2 | startup with the extracted rrl_core | The core is not drawn yet; listed in signoff/pending |
+| S1 | dac_temperature row: trim at one temperature extreme with 9 mV added to the OTA input pair, hold the code at the other | Code 21 in both directions; ripple 0.040 mV after -40 to 85 C and 0.037 mV after 85 to -40 C, against 5 mV (CI run, tt) |
+| S2 | startup with the extracted rrl_core | The startup, gain, noise and dac_temperature rows simulate the extracted core (see V7) |
+| V1 | noise at codes 3, 16 and 28 at ss_hot, each at its own null (runs/review/noise.txt holds the contribution table) | 0.544, 0.524 and 0.543 uVrms at codes 3, 16 and 28 (0.90 and 1.06 uVrms at the end codes before the bias filter) |
+| V2 | amp_tb at the four corners and five crossings (runs/review/amp.txt) | Open. Loop gain 55.9 to 63.6 dB at the locked corners but 39.3 dB at fs_hot, and CMFB margin 38.8 to 41.5 deg at the four low-passive crossings. A resizing (lvt bias diode, wider cascodes, narrower output devices, wider CMFB sinks, doubled CMFB capacitor) reached 55.7 dB and 47.6 deg everywhere in amp_tb, but in the whole run it left ss_cold seed 2 at 39.1 dB of readout gain and gave ota_offset at ff_cold a second DC solution, so it was withdrawn (notes/amp-cascode-headroom-hot.md). Listed in signoff/pending |
+| V3 | noise contribution table at ss_hot, worst code | Folding sinks 23.4, Rin and feedback 18.7, input pair 12.6, gm 10.0, DAC 8.3, CMFB sinks 7.1 nV/rtHz. Degenerating the sinks with 8 kohm gave 0.45 uVrms but a second operating point in ota_offset at tt seed 13, so it was withdrawn (notes/amp-folding-sink-noise.md); noise_stretch stays missed |
+| V4 | tests/test_stability.py (known two-pole margin, swapped sign, two crossings in both orders, no crossing, bad files); stability at every corner; the gm_outputs_crossed fault | Tests pass; margins at least 58.3 deg at every corner (CI run); the fault makes rrl_stability read -180 deg and is caught |
+| V5 | tests/test_startup.py: the same CH2 offset at gain 50 reads twice that at gain 100 | Passes; startup refers offset by its own CH2 step gain (39.91 to 39.99 dB in the CI run) |
+| V6 | every block bench at five crossings (runs/review/crossings.txt, runs/review/amp.txt) | Every block works at every crossing. gm 2.48 to 3.32 uS, integrator margin 67.0 to 73.5 deg and DC gain down to 74.7 dB at ff_hot, opamp2 margin 53.8 deg at fs_hot, Sallen-Key corner 779 to 1412 Hz. The integrator bench's slow-ramp measure finds nothing at ff_cold_high, as at ss_hot and ss_cold, so that one figure is missing there. The amplifier's misses are V2 |
+| V7 | rrl_core drawn and extracted; startup rows on the extracted core | signoff/rrl_core.toml ends SIGNOFF PASS (DRC clean, 163 devices and 17 ports match, core_ripple 0.26 to 0.32 mV); startup offset -0.21 to +0.18 uV and ripple 0.09 to 0.74 mV on the extracted core |
+| V8 | .ci/run prints its wall time, core count and the sum of run times | Start-up runs take about 8 to 10 minutes (17 to 19 before); the sum of run times of a whole run is not recorded yet |
