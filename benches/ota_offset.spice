@@ -51,13 +51,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * code 0 nulls at a positive input, code 31 at a negative one
-dc Vin 0 40m 1m
+* 2 mV steps keep the points either side of a null within +/-0.2 V of output, where the
+* amplifier is linear; 1 mV steps gave the same nulls to four digits at twice the run time.
+dc Vin 0 40m 2m
 let input = v(inp) - v(inn)
 let out = v(amp_p) - v(amp_n)
 wrdata null0.dat input out
 alterparam code_high=1
 reset
-dc Vin -40m 0 1m
+dc Vin -40m 0 2m
 let input = v(inp) - v(inn)
 let out = v(amp_p) - v(amp_n)
 wrdata null31.dat input out

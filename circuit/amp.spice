@@ -120,7 +120,7 @@ Xpm2 cm_ctl cm_up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd
 * CMFB integrating node
 * cm_ctl takes the pfet sense current in and the nfet sense current out, so it integrates their
 * difference. The CMFB sinks then take whatever the dac and gm leave and the output common mode
-* stays within 15 mV of vcm. The series RC gives the loop a zero near 0.6 MHz and caps its gain
+* stays within 15 mV of vcm. The series RC gives the loop a zero near 0.3 MHz and caps its gain
 * above it; a diode load here left 0.1 V to 0.3 V of common-mode error.
 Xrc1 cm_ctl cm_zero vss sky130_fd_pr__res_high_po w=0.35 l=49.2
 * 50 kohm sets the CMFB unity-gain frequency near 1.5 MHz
@@ -128,7 +128,11 @@ Xco1 cm_zero vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 Xco2 cm_zero vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 Xco3 cm_zero vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 Xco4 cm_zero vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-* 5.4 pF in four plates
+Xco5 cm_zero vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+Xco6 cm_zero vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+Xco7 cm_zero vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+Xco8 cm_zero vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+* 10.8 pF in eight plates: the zero near 0.3 MHz keeps 52 deg of CMFB margin with low passives
 
 Cmid_p mid_p vss 10f
 * estimated wire load

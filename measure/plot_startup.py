@@ -5,7 +5,7 @@ import sys
 from .waveform import MeasureError, read_table
 
 
-def main(source, target):
+def main(source, target, run):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -22,14 +22,14 @@ def main(source, target):
     axes[2].step(t, code, where="post")
     axes[2].set_ylabel("DAC code")
     axes[2].set_xlabel("time (ms)")
-    figure.suptitle(f"Start-up transient ({source})", fontsize=8)
+    figure.suptitle(f"Start-up transient, {run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python3 -m measure.plot_startup DATA PNG")
+    if len(sys.argv) != 4:
+        sys.exit("usage: python3 -m measure.plot_startup DATA PNG RUN")
     try:
         main(*sys.argv[1:])
     except MeasureError as error:

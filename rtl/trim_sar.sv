@@ -17,7 +17,7 @@ module trim_sar (
     output logic [4:0] code
 );
 
-  localparam int SETTLE = 2;  // after the two synchroniser periods
+  localparam int SETTLE = 3;  // two settle periods and the MSB reset, after the two synchroniser periods
   localparam int BITS = 5;
   localparam int RELEASE = SETTLE + 3 * BITS + 1;
 

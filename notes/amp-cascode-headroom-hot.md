@@ -29,3 +29,15 @@ once. The narrower output devices and the lvt bias diode leave the top loads wit
 0.13 V of Vdsat at ss_cold, so a mismatch draw tips one side out of saturation. The amplifier is
 back to its first sizes, and the crossing case stays open with its figure (loop gain 39.3 dB at
 fs_hot) until a sizing passes every corner, seed and crossing together.
+
+## Second attempt, withdrawn
+
+The bias_cp diode became an lvt pfet with a larger overdrive (w = 1, l = 4), so the top loads keep
+more headroom at ss_cold, with the cascodes at w = 40 and the CMFB sinks at w = 2, and the output
+devices kept at w = 30. amp_tb then met every corner and crossing (loop gain 47.5 dB at fs_hot,
+61.8 dB or more at the locked corners). The ota_offset run at ff_cold failed in 2 of 20 seeds: the
+swept output crossed zero more than once. With the lvt diode the top loads and cascodes share the
+headroom left at the railed ends of the sweep, and a mismatch draw folds the output back there. The
+readout rails the same way during the trim's first decisions, so this is a real fault, not a bench
+artefact. The amplifier keeps its first sizes, and the loop gain at fs_hot stays 39.3 dB (0.7 dB
+short, a gain loss of 0.094 dB against 0.086 dB at 40 dB of loop gain).

@@ -14,6 +14,11 @@ The RC capacitor is 10.8 pF in eight plates, which halves the zero frequency wit
 
 ## Withdrawn
 
-This capacitor came with the headroom fix of the cascodes (notes/amp-cascode-headroom-hot.md) and
-was taken out with it, so the CMFB margin at the low-passive crossings is again 38.8 to 41.5
-degrees. It stays open with that figure.
+This capacitor first came with the headroom fix of the cascodes (notes/amp-cascode-headroom-hot.md)
+and was taken out with it.
+
+## Fix, again
+
+The 10.8 pF capacitor alone does not touch the DC operating point, so it went back in without the
+cascode changes. With the first amplifier sizes the CMFB margin is 52.3 degrees or more at every
+corner and crossing (runs/review/amp.txt), lowest at fs_hot.
