@@ -9,7 +9,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout sim check test signoff review review-amp review-chopper review-sallen-key review-crossings null clean
+.PHONY: all layout sim curves datasheet model-params model-records check test signoff review review-amp review-chopper review-sallen-key review-crossings null clean
 
 all: build/trim_sar.vvp
 
@@ -31,7 +31,39 @@ build/rrl_core.gds: layout/rrl_core.tcl
 # start-up transient at typical, with its plot
 sim: all
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt | tee build/startup_tt.log
-	$(PYTHON) -m measure.plot_startup build/signoff/brochop.sim.startup/spec/startup/tt_sample_1/startup.dat doc/startup_tt.png
+	$(PYTHON) -m measure.plot_startup build/signoff/brochop.sim.startup/spec/startup/tt_sample_1/startup.dat doc/startup_tt.png \
+	  "make sim (signoff sim startup --corner tt, seed 1), schematic with extracted rrl_core"
+
+# datasheet curves: gain at typical, noise density at the slow hot corner
+CURVES := build/signoff/brochop.sim.curves/spec/curves
+curves: all layout
+	$(SIGNOFF) sim $(CONFIG) curves --corner tt
+	cp $(CURVES)/tt/gain_ac.dat build/gain_ac_tt.dat
+	$(SIGNOFF) sim $(CONFIG) curves --corner ss_hot
+	$(PYTHON) -m measure.plot_curves --gain build/gain_ac_tt.dat --noise $(CURVES)/ss_hot/noise_density.dat \
+	  --gain-run "make curves: signoff sim curves --corner tt, schematic with extracted core" \
+	  --noise-run "make curves: signoff sim curves --corner ss_hot, code 16, schematic with extracted core" \
+	  --out-gain doc/gain_tt.png --out-noise doc/noise_density_ss_hot.png
+
+# loop model: parameters at tt and long records, kept under runs/model
+MODEL_RUN := build/signoff/brochop.sim.model/spec/model/tt
+
+model-params: all layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	@mkdir -p runs/model
+	$(PYTHON) -m measure.model --params-only runs/model/params_tt.txt --from $(MODEL_RUN) --corner tt
+
+# Each record command writes its file, or the error it stopped on, under runs/model.
+model-records:
+	$(PYTHON) -m measure.model_records linearity
+	$(PYTHON) -m measure.model_records trim
+	$(PYTHON) -m measure.model_records spectrum
+	$(PYTHON) -m measure.model_records plots
+
+# datasheet from the tables that the last signoff run left
+datasheet:
+	$(PYTHON) -m measure.datasheet --values build/signoff/brochop/spec/values.csv \
+	  --values build/signoff/rrl_core/spec/values.csv --out doc/datasheet.md
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -102,7 +102,10 @@ the review results (doc/review.md).
      - OTA cascodes and CMFB sinks leave saturation at fs and ff, 85 C, 1.71 V, passives low:
        loop gain 39.3 dB and CMFB margin 38.8 deg at fs_hot
      - High
-     - Cascode bias, cascode widths and CMFB sinks resized for headroom hot
+     - CMFB capacitor doubled to 10.8 pF, which moves its zero down and gives at least 52 deg
+       everywhere. Two resizings of the cascode bias met the loop gain in amp_tb but failed
+       ota_offset at ff_cold in the whole run, so the loop gain at fs_hot stays 0.7 dB short
+       (0.008 dB of gain) and is listed open
      - amp_tb at the four corners and five crossings (make review-amp)
    * - V3
      - The folding sinks give 42% of the noise power at ss_hot, so the noise row has 12% margin
@@ -137,6 +140,6 @@ the review results (doc/review.md).
    * - V8
      - One whole run was about 160 CPU-minutes, too long for a 2-core machine
      - Medium
-     - Start-up and gain decks on KLU with a 200 ns step, checked against the null run; faults
-       aimed at stability and lvs
+     - Start-up and gain decks on KLU with a 200 ns step, checked against the null run;
+       ota_offset sweeps in 2 mV steps; faults aimed at stability, lvs and the logic bench
      - .ci/run prints its wall time and core count; the sum of run times is in the README

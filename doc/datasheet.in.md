@@ -1,0 +1,134 @@
+# brochop datasheet
+
+brochop is a chopper-stabilized readout for the piezoresistive Wheatstone bridge of a MEMS flow and
+pressure sensor, on SKY130 1.8 V devices. It amplifies the bridge output by 40 dB with a chopped,
+resistive-feedback amplifier, trims its own offset at enable with a 5-bit current DAC, and removes
+what is left with a ripple-reduction loop (RRL) instead of a steep output filter. Two Sallen-Key
+low-passes near 1 kHz finish the output. The RRL core (CH3, the integrator with Rint and Cint, and
+gm) is drawn in Magic, and every figure that holds it comes from its extracted netlist.
+
+```
+ INP,INN --> CH1 --> Rin --> amp (OTA + Miller stage) --> CH2 --+--> Sallen-Key x 2 --> OUTP,OUTN
+              ^ short         ^ Rf       ^ fold_p, fold_n        |
+              |               |          +-- dac <-- code        |  rrl_core (drawn)
+              |               |          |                       +--> CH3 --> Rint/Cint integrator --+--> latch
+              |               |          +-- gm <-----------------------------------------------------+      | cmp
+              |               |                                                                              v
+              +--------------------------------- short, code, int_rst, gm_en, latch_clk ------------ trim_sar <-- EN, CLK
+ CLK --> clockgen --> ph1, ph2 for CH1, CH2, CH3            IBIAS --> bias --> every block, vcm
+```
+
+CH1 chops the bridge signal at the CLK frequency, so the amplifier's offset and 1/f noise stay at DC
+between CH1 and CH2 and leave CH2 as a square wave. CH3 demodulates that square wave back to DC, the
+integrator accumulates it, and gm feeds a correcting current into the OTA's folding nodes, where the
+offset is DC too. The bridge signal reaches the integrator chopped and averages away.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V |
+| INP, INN | analog in | Bridge outputs, common mode near VDD/2, up to +/-5 mV differential |
+| OUTP, OUTN | analog out | Filter outputs, 100 times the bridge voltage around VDD/2, 10 pF load each |
+| CLK | digital in | 32 kHz, 50% duty; chopping and trim clock |
+| EN | digital in | Low holds the readout in reset; a rising edge starts the trim |
+| IBIAS | analog in | 2 uA reference current into the pin |
+| DONE | digital out | Trim finished and RRL running |
+| CODE[4:0] | digital out | DAC code found by the trim |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply | 1.71 | 1.8 | 1.89 | V |
+| Temperature | -40 | 27 | 85 | C |
+| CLK frequency | | 32 | | kHz |
+| IBIAS | | 2 | | uA |
+| Bridge arms | | 1 | | kohm |
+| Bridge input, differential | -5 | | 5 | mV |
+| Load on each output | | | 10 | pF |
+
+The figures below were simulated at these corners, with the resistors and capacitors of the kit at
+the extremes given beside each one:
+
+{{corners}}
+
+## Electrical characteristics
+
+Min and max are taken over every corner and mismatch sample that the row names, and typ is the mean
+at tt. The source says whether a figure comes from the transistor schematics, from the extracted
+RRL core or from the loop model. Noise is an estimate from `.noise` with the choppers held, because
+ngspice has no periodic noise analysis. The values come from {{values}}, left by `signoff run`.
+
+{{characteristics}}
+
+## Trim procedure
+
+The trim runs on CLK. We count rising CLK edges from the first one after EN rises (edge 1). EN
+passes through a two-flip-flop synchroniser, and until the search starts every block stays in its
+settle state: CH1 shorts the input, gm is off, the integrator is held in reset and the DAC holds
+10000. The MSB gets a whole reset period of its own, then each bit, MSB first, is integrated for two
+periods. The latch reads the integrator's sign on the next rising edge, and on the falling edge
+after it the bit is kept (integrator negative) or cleared (integrator positive), the next bit is
+set and the integrator is reset for the rest of that period. After the last decision the input
+short, the integrator reset and gm are released on one CLK edge, together with DONE, so gm starts
+from an empty integrator.
+
+| Step | Rising CLK edges | CH1 | gm | Integrator | DAC |
+|---|---|---|---|---|---|
+| Synchroniser and settle | 1 to 5 | short | off | reset | 10000 |
+| MSB reset | 5 to 6 | short | off | reset | 10000 |
+| Each bit | 3 periods, latch on edges 8, 11, 14, 17 and 20 | short | off | 2 periods released, read, reset from the falling edge | bit under test set |
+| Run | from edge 21 | bridge | on | free | code found |
+
+DONE therefore rises 20 CLK periods after edge 1, which is 0.63 to 0.66 ms after EN at 32 kHz.
+CODE[4:0] shows the code under test during the search and the code found once DONE is high. The
+RRL then takes the residual, up to one DAC step (about 1 mV input-referred) plus the step's own
+error, down to the integrator's offset, and the offset and ripple rows are measured from 2.6875
+to 3.0 ms after EN. Dropping EN at any time returns every block to the settle state at once, and
+the next rising edge of EN starts a new search.
+
+## Records from the loop model
+
+The loop model (model/loop_model.sv) takes its parameters from block simulations at tt, made by the
+model bench (`make model-params`). It agrees with the transistors on the ripple suppression within
+the model_suppression row above. These records are too long for the transistors and come from the
+model alone (`make model-records`).
+
+{{model_records}}
+
+## Typical curves
+
+![Start-up at tt](startup_tt.png)
+
+Start-up at tt, mismatch seed 1: the trim search, the RRL taking over and the 4 mV bridge step 3 ms
+after EN. From `make sim` (`signoff sim signoff/brochop.toml startup --corner tt`), schematic with
+the extracted rrl_core.
+
+![Gain against frequency](gain_tt.png)
+
+Gain from the bridge to the filter outputs against frequency at tt, with the choppers held and the
+RRL off, so the loss from chopped settling (about 0.2 dB, see the gain row) is not in it. From
+`make curves`, schematic with the extracted rrl_core.
+
+![Input noise density](noise_density_ss_hot.png)
+
+Input-referred noise density at ss_hot, code 16, with the choppers held. The chopped readout sees
+the density near 32 kHz across its whole band, which the red line marks. An estimate from `.noise`,
+from `make curves`, schematic with the extracted rrl_core.
+
+![Ripple against offset](model_ripple_offset.png)
+
+32 kHz ripple at the CH2 output after trim against OTA offset, with the RRL on and off. Loop model
+at tt, `make model-records` (runs/model/trim.txt).
+
+![Trim code against offset](model_trim_code.png)
+
+DAC code found by trim_sar against OTA offset. Loop model at tt, `make model-records`
+(runs/model/trim.txt).
+
+## Open items
+
+Rows not met or not built yet, as signoff/pending lists them for the last run:
+
+{{open_items}}
