@@ -10,7 +10,7 @@ import subprocess
 import sys
 
 from .startup import code_at
-from .waveform import MeasureError, environment_folder, fourier_amplitude, read_table, report
+from .waveform import MeasureError, environment_folder, fourier_amplitude, read_table, read_text as read, report
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CHOP_HZ = 32e3
@@ -82,14 +82,6 @@ def direction(folder, header, netlist, vdd, trim_at, hold_at):
         handle.write(code_parameters(code))
     simulate(folder, "hold", read(os.path.join(ROOT, "benches", "dac_temperature_hold.spice")))
     return code, ripple_mv(read_table(os.path.join(folder, "hold.dat")))
-
-
-def read(path):
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError as error:
-        raise MeasureError(f"can't read {path}: {error.strerror}") from None
 
 
 def main():

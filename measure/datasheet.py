@@ -13,8 +13,10 @@ SOURCES = {
     "schematic": "schematic",
     "extracted": "extracted core",
     "layout": "extracted core",
-    "model": "model",
+    "configured": "logic simulation or flow",
 }
+# Benches whose decks hold rrl_core, which the readout's configuration takes from its layout.
+CORE_BENCHES = {"startup", "gain", "noise", "dac_temperature"}
 
 
 class DatasheetError(Exception):
@@ -94,10 +96,15 @@ def corner_of(where, corners):
     raise DatasheetError(f"'{where}' names no corner of the configuration")
 
 
-def source_of(netlists):
+def source_of(netlists, bench):
     words = []
     for netlist in sorted(netlists):
-        words.append(SOURCES.get(netlist, netlist))
+        word = SOURCES.get(netlist, netlist)
+        if netlist == "schematic" and bench in CORE_BENCHES:
+            word = "schematic with the extracted core"
+        if netlist == "schematic" and bench == "model":
+            word = "model against schematic with the extracted core"
+        words.append(word)
     return ", ".join(words)
 
 
@@ -122,7 +129,7 @@ def characteristics(rows, corners, values):
             "greatest": max(value for _, value, _, _ in measured),
             "corners": sorted({corner for corner, _, _, _ in measured}, key=[c["name"] for c in corners].index),
             "count": len(measured),
-            "source": source_of({netlist for _, _, _, netlist in measured}),
+            "source": source_of({netlist for _, _, _, netlist in measured}, row["figure"].split(".")[0]),
         }))
     return lines
 
@@ -138,7 +145,7 @@ def characteristics_table(lines, bench_of):
            "|---|---|---|---|---|---|---|---|---|"]
     for row, figures in lines:
         about = row.get("about", row["name"])
-        if row.get("stretch"):
+        if row.get("stretch") and "stretch" not in about:
             about += " (stretch)"
         bench = bench_of(row)
         if figures is None:

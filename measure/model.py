@@ -11,7 +11,7 @@ import threading
 import numpy as np
 
 from . import core_ripple
-from .waveform import MeasureError, crossing, environment_folder, fourier_amplitude, read_table, report
+from .waveform import MeasureError, crossing, environment_folder, fourier_amplitude, read_table, read_text as read, report
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CHOP_HZ = 32e3
@@ -37,14 +37,6 @@ PARAMETER_ORDER = (
 
 def with_root(text):
     return text.replace("$ROOT", ROOT)
-
-
-def read(path):
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError as error:
-        raise MeasureError(f"can't read {path}: {error.strerror}") from None
 
 
 def echoed(log_text, names, source):

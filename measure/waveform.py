@@ -9,6 +9,14 @@ class MeasureError(Exception):
     """A waveform or figure that can't be measured."""
 
 
+def read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}") from None
+
+
 def read_table(path):
     """Columns of a file written by wrdata with wr_singlescale and wr_vecnames, by name."""
     try:

@@ -100,3 +100,10 @@ def test_garbled_record_fails(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(datasheet.DatasheetError, match=message):
         datasheet.record_figures(str(path))
+
+
+def test_source_names_the_extracted_core_and_the_model():
+    assert datasheet.source_of({"schematic"}, "startup") == "schematic with the extracted core"
+    assert datasheet.source_of({"schematic"}, "stability") == "schematic"
+    assert datasheet.source_of({"schematic"}, "model") == "model against schematic with the extracted core"
+    assert datasheet.source_of({"extracted"}, "core_ripple") == "extracted core"

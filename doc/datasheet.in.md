@@ -93,7 +93,9 @@ the next rising edge of EN starts a new search.
 The loop model (model/loop_model.sv) takes its parameters from block simulations at tt, made by the
 model bench (`make model-params`). It agrees with the transistors on the ripple suppression within
 the model_suppression row above. These records are too long for the transistors and come from the
-model alone (`make model-records`).
+model alone (`make model-records`). The model's amplifier does not compress, so its linearity
+record shows the gain (the closed-loop gain less the chopped-settling loss) and not the circuit's
+nonlinearity, which has no long record yet.
 
 {{model_records}}
 

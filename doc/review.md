@@ -13,19 +13,31 @@ R and S rows were last run on the transistor schematics; V rows name their runs,
 | R3 | chopper_tb at ss_cold (runs/review/chopper.txt) | 35 to 369 ohm over 0.5 to 1.2 V, 178 ohm at vcm, with no dead band. CH1 is 80 ohm at vcm at tt |
 | R4 | opamp2_tb at ss_cold (runs/review/opamp2.txt) | Follower error at most 0.05 mV over vcm +/-0.3 V, phase margin 73 degrees |
 | R5 | ota_offset half-span at every corner | Half-span 17.0 mV (ss_hot and ss_cold, worst of twenty seeds) to 26.9 mV (ff_cold), at least the 16 mV asked for; the OTA offset uses at most 13.4% of it. Before the DAC step was raised to 25 mV the worst seed gave 15.7 mV (notes/dac-span-mismatch.md) |
-| R6 | startup rows at every corner with two seeds | The trim lands within one code of the fitted ideal code in every start-up run, and the RRL takes the rest (offset -0.20 to +0.01 uV). The model case at the MSB transition waits for the loop model, which is not built yet |
+| R6 | startup rows at every corner with two seeds; the model's trim record over 221 offsets, the MSB transition among them | The trim lands within one code of the fitted ideal code in every start-up run, and the RRL takes the rest. In the model (runs/model/trim.txt) every code is the one that five sign decisions aim at, the residual is -1.26 to -0.04 mV, one-sided, and the RRL settles within 0.44 ms after DONE for every offset inside the span; logic_bench checks the MSB transition from both sides |
 | R7 | ota_offset by the null method, with known-answer tests in tests/test_null.py | Nulls are found in the amplifier's linear range; the tests catch a swapped sign and a missing crossing |
-| R8 | model_suppression | Not built yet (listed in signoff/pending) |
+| R8 | model_suppression, code forced to 17, integrator DC gain and integrator plus CH3 offset from block simulations | Suppression 72.46 dB on the transistors and 72.22 dB in the model at tt, an error of -0.24 dB against +/-3 dB (`signoff sim signoff/brochop.toml model --corner tt`) |
 | R9 | startup supply current, gain and readout rows, with the bridge on its own excitation source | Supply current 207 to 212 uA at tt, bridge excluded |
 | R10 | null_run and null_run_tight at tt (runs/review/null.txt) | 0.0355 uV at reltol = 1e-4 and 0.0358 uV at 1e-5: under 0.5 uV, and 0.0003 uV apart |
 | R11 | .ci/run prints its wall time; start-up minutes in the README | The whole run took 28 minutes on 8 cores; start-up runs take 17.0 to 19.0 minutes each |
 | S1 | dac_temperature row: trim at one temperature extreme with 9 mV added to the OTA input pair, hold the code at the other | Code 21 in both directions; ripple 0.040 mV after -40 to 85 C and 0.037 mV after 85 to -40 C, against 5 mV (CI run, tt) |
 | S2 | startup with the extracted rrl_core | The startup, gain, noise and dac_temperature rows simulate the extracted core (see V7) |
 | V1 | noise at codes 3, 16 and 28 at ss_hot, each at its own null (runs/review/noise.txt holds the contribution table) | 0.544, 0.524 and 0.543 uVrms at codes 3, 16 and 28 (0.90 and 1.06 uVrms at the end codes before the bias filter) |
-| V2 | amp_tb at the four corners and five crossings (runs/review/amp.txt) | Open. Loop gain 55.9 to 63.6 dB at the locked corners but 39.3 dB at fs_hot, and CMFB margin 38.8 to 41.5 deg at the four low-passive crossings. A resizing (lvt bias diode, wider cascodes, narrower output devices, wider CMFB sinks, doubled CMFB capacitor) reached 55.7 dB and 47.6 deg everywhere in amp_tb, but in the whole run it left ss_cold seed 2 at 39.1 dB of readout gain and gave ota_offset at ff_cold a second DC solution, so it was withdrawn (notes/amp-cascode-headroom-hot.md). Listed in signoff/pending |
+| V2 | amp_tb at the four corners and five crossings (runs/review/amp.txt) | Open for the loop gain. The CMFB capacitor is now 10.8 pF, so the CMFB margin is at least 52.3 deg everywhere. Loop gain is 55.9 to 63.6 dB at the locked corners but 39.3 dB at fs_hot (40 dB asked, a gain loss 0.008 dB larger). Two resizings of the cascode bias reached 55.7 and 47.5 dB there in amp_tb, and both failed the whole run: the first left ss_cold seed 2 at 39.1 dB of readout gain, and both made the ota_offset sweep at ff_cold cross zero more than once in some seeds (notes/amp-cascode-headroom-hot.md). Listed in signoff/pending |
 | V3 | noise contribution table at ss_hot, worst code | Folding sinks 23.4, Rin and feedback 18.7, input pair 12.6, gm 10.0, DAC 8.3, CMFB sinks 7.1 nV/rtHz. Degenerating the sinks with 8 kohm gave 0.45 uVrms but a second operating point in ota_offset at tt seed 13, so it was withdrawn (notes/amp-folding-sink-noise.md); noise_stretch stays missed |
 | V4 | tests/test_stability.py (known two-pole margin, swapped sign, two crossings in both orders, no crossing, bad files); stability at every corner; the gm_outputs_crossed fault | Tests pass; margins at least 58.3 deg at every corner (CI run); the fault makes rrl_stability read -180 deg and is caught |
 | V5 | tests/test_startup.py: the same CH2 offset at gain 50 reads twice that at gain 100 | Passes; startup refers offset by its own CH2 step gain (39.91 to 39.99 dB in the CI run) |
 | V6 | every block bench at five crossings (runs/review/crossings.txt, runs/review/amp.txt) | Every block works at every crossing. gm 2.48 to 3.32 uS, integrator margin 67.0 to 73.5 deg and DC gain down to 74.7 dB at ff_hot, opamp2 margin 53.8 deg at fs_hot, Sallen-Key corner 779 to 1412 Hz. The integrator bench's slow-ramp measure finds nothing at ff_cold_high, as at ss_hot and ss_cold, so that one figure is missing there. The amplifier's misses are V2 |
 | V7 | rrl_core drawn and extracted; startup rows on the extracted core | signoff/rrl_core.toml ends SIGNOFF PASS (DRC clean, 163 devices and 17 ports match, core_ripple 0.26 to 0.32 mV); startup offset -0.21 to +0.18 uV and ripple 0.09 to 0.74 mV on the extracted core |
-| V8 | .ci/run prints its wall time, core count and the sum of run times | Start-up runs take about 8 to 10 minutes (17 to 19 before); the sum of run times of a whole run is not recorded yet |
+| V8 | .ci/run prints its wall time, core count and the sum of run times | Open. The sum was 180 minutes in the last CI run on 8 cores (brochop 178.3 with its faults, rrl_core 1.7) against 150; the eight start-up runs take 100 of them. ota_offset sweeps in 2 mV steps cut about 45 minutes before that run; listed in signoff/pending |
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and its first lines say that
+it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| gm_outputs_crossed | gm's output mirrors drive the opposite folding nodes, so the RRL feeds back with the wrong sign | rrl_stability (the loop reads -180 deg) |
+| amp_miller_undersized | the amplifier's Miller capacitors drawn 7 um square instead of 17 um (0.1 pF for 0.6 pF); the closed-loop bandwidth and settling that the loop model reads move with it | ota_stability (2.7 deg at tt by `signoff sim` on a patched copy) |
+| layout_pair_gates_crossed | two units of the integrator input pair in layout/rrl_core.tcl take their gates from the other input | lvs of rrl_core |
+| trim_sar_msb_reset_missing | the settle count in rtl/trim_sar.sv leaves out the MSB's reset period, so the trim runs one period short with the same codes | logic_bench (26 of 28 cases fail on the sequence) |
