@@ -28,7 +28,7 @@ R and S rows were last run on the transistor schematics; V rows name their runs,
 | V5 | tests/test_startup.py: the same CH2 offset at gain 50 reads twice that at gain 100 | Passes; startup refers offset by its own CH2 step gain (39.91 to 39.99 dB in the CI run) |
 | V6 | every block bench at five crossings (runs/review/crossings.txt, runs/review/amp.txt) | Every block works at every crossing. gm 2.48 to 3.32 uS, integrator margin 67.0 to 73.5 deg and DC gain down to 74.7 dB at ff_hot, opamp2 margin 53.8 deg at fs_hot, Sallen-Key corner 779 to 1412 Hz. The integrator bench's slow-ramp measure finds nothing at ff_cold_high, as at ss_hot and ss_cold, so that one figure is missing there. The amplifier's misses are V2 |
 | V7 | rrl_core drawn and extracted; startup rows on the extracted core | signoff/rrl_core.toml ends SIGNOFF PASS (DRC clean, 163 devices and 17 ports match, core_ripple 0.26 to 0.32 mV); startup offset -0.21 to +0.18 uV and ripple 0.09 to 0.74 mV on the extracted core |
-| V8 | .ci/run prints its wall time, core count and the sum of run times | Open. The sum was 180 minutes in the last CI run on 8 cores (brochop 178.3 with its faults, rrl_core 1.7) against 150; the eight start-up runs take 100 of them. ota_offset sweeps in 2 mV steps cut about 45 minutes before that run; listed in signoff/pending |
+| V8 | .ci/run prints its wall time, core count and the sum of run times | Open. The last CI run took 31 min 43 s on 8 cores and 182.1 run-minutes (brochop 179.8 with its faults, rrl_core 2.3) against 150; the eight start-up runs take 101.9 of them. ota_offset sweeps in 2 mV steps saved about 45 minutes; listed in signoff/pending |
 
 ## Planted faults
 
