@@ -210,7 +210,8 @@ The last CI run on 8 cores took 31 min 43 s of wall time and 182.1 run-minutes: 
 (startup 101.9, ota_offset 26.3, gain 21.1, noise 9.7, dac_temperature 8.5, stability 3.0, model
 2.5, logic_flow 1.6, the three faults 5.3) and 2.3 for rrl_core, against the 150 that a 2-core
 machine can take in CI's two hours. The eight start-up runs take about 12.7 minutes each under
-signoff, which runs ngspice in the kit's HSPICE compatibility mode. The ota_offset sweeps take 2 mV
+signoff, which runs ngspice in the kit's HSPICE compatibility mode. The next CI run of the same code took 34 min 58 s and 198.8 run-minutes, so
+the sum moves by about 10% with the machine's load. The ota_offset sweeps take 2 mV
 steps (notes/ota-offset-run-time.md), which saved about 45 minutes. The budget stays open in
 signoff/pending with this figure.
 

@@ -64,7 +64,7 @@ the extremes given beside each one:
 Min and max are taken over every corner and mismatch sample that the row names, and typ is the mean
 at tt. The source says whether a figure comes from the transistor schematics, from the extracted
 RRL core or from the loop model. Noise is an estimate from `.noise` with the choppers held, because
-ngspice has no periodic noise analysis. The values come from build/signoff/brochop/spec/values.csv, build/signoff/rrl_core/spec/values.csv, left by `signoff run`.
+ngspice has no periodic noise analysis. The values come from ../ci-check/build/signoff/brochop/spec/values.csv, ../ci-check/build/signoff/rrl_core/spec/values.csv, left by `signoff run`.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Corners, runs | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -209,4 +209,4 @@ Rows not met or not built yet, as signoff/pending lists them for the last run:
 | Item | Reason |
 |---|---|
 | amp_crossings | amp_tb at fs_hot (fast nfets, 85 C, 1.71 V, passives low): loop gain 39.3 dB, 40 dB asked; two recorded resizings met amp_tb but failed ota_offset at ff_cold (and the first, readout at ss_cold); CMFB margin mended (52.3 deg or more) |
-| ci_budget | sum of run times of one whole run 180 minutes (brochop 178.3 with its faults, rrl_core 1.7), 150 asked; the eight start-up runs take 100 of them at about 12.5 minutes each |
+| ci_budget | sum of run times of one whole CI run 182.1 minutes (brochop 179.8 with its faults, rrl_core 2.3; 198.8 in a second run of the same code), 150 asked; the eight start-up runs take 101.9 of them at about 12.7 minutes each |
