@@ -17,6 +17,9 @@ brochop trim at one temperature extreme, with 9 mV more offset on the OTA input 
 
 .control
 set num_threads=1
+* The co-simulated trim logic makes ngspice drop trtol to 1 for the whole circuit, which
+* halves the step at every clock edge. Keep the default of 7, as the null run has it.
+set xtrtol=7
 * a Vth shift of one input device is an input offset of the same size
 let shifted = @m.xdut.xreadout.xamp.xp1p.msky130_fd_pr__pfet_01v8_lvt[delvto] + 9m
 alter @m.xdut.xreadout.xamp.xp1p.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&shifted

@@ -1,4 +1,4 @@
-brochop OTA offset: choppers held, bridge input swept for DAC codes 0 and 31 to find each null
+brochop OTA offset: choppers held, bridge input ramped for DAC codes 0 and 31 to find each null
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/bias.spice
 .include ../circuit/chopper.spice
@@ -10,15 +10,16 @@ brochop OTA offset: choppers held, bridge input swept for DAC codes 0 and 31 to 
 
 .param vdd=1.8
 .param code_high=0
+.param ramp_end=40m
 
 Vdd vdd 0 {vdd}
 
-* balanced bridge, with the swept input in series with its positive output
+* balanced bridge, with the ramped input in series with its positive output
 Rarm1 vdd bp 1k
 Rarm2 bp 0 1k
 Rarm3 vdd inn 1k
 Rarm4 inn 0 1k
-Vin inp bp 0
+Vin inp bp pwl(0 0 50u 0 1.05m {ramp_end})
 
 Ibias vdd ibias 2u
 Rbias_leak ibias 0 100meg
@@ -50,16 +51,17 @@ Rib vdd_ib vdd 100k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* code 0 nulls at a positive input, code 31 at a negative one
-* 2 mV steps keep the points either side of a null within +/-0.2 V of output, where the
-* amplifier is linear; 1 mV steps gave the same nulls to four digits at twice the run time.
-dc Vin 0 40m 2m
+* A .dc sweep restarts each point with gmin stepping in the HSPICE mode and can land on an
+* unstable operating point, so the input is ramped in a transient. The two ramps run in opposite
+* directions, so the amplifier's lag widens the span and leaves the offset alone.
+tran 1u 1.05m
 let input = v(inp) - v(inn)
 let out = v(amp_p) - v(amp_n)
 wrdata null0.dat input out
 alterparam code_high=1
+alterparam ramp_end=-40m
 reset
-dc Vin -40m 0 2m
+tran 1u 1.05m
 let input = v(inp) - v(inn)
 let out = v(amp_p) - v(amp_n)
 wrdata null31.dat input out

@@ -19,6 +19,9 @@ brochop start-up: trim at enable, RRL, balanced bridge to 3 ms after EN, then a 
 
 .control
 set num_threads=1
+* The co-simulated trim logic makes ngspice drop trtol to 1 for the whole circuit, which
+* halves the step at every clock edge. Keep the default of 7, as the null run has it.
+set xtrtol=7
 run
 linearize
 let ch2 = v(xdut.xreadout.ch2_p) - v(xdut.xreadout.ch2_n)

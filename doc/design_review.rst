@@ -54,8 +54,8 @@ the review results (doc/review.md).
    * - R7
      - End codes drive the amplifier into clipping, so the offset bench read the span short
      - Medium
-     - Null method: a .dc sweep finds the input that nulls the output for codes 0 and 31
-     - ota_offset, with a known-answer test of the null finding
+     - Null method: a slow transient ramp of the input finds the null for codes 0 and 31
+     - ota_offset, with known-answer tests of the null finding and of a jump across zero
    * - R8
      - The model comparison pushed the loop beyond its range and ignored its ripple floor
      - Medium
@@ -141,5 +141,6 @@ the review results (doc/review.md).
      - One whole run was about 160 CPU-minutes, too long for a 2-core machine
      - Medium
      - Start-up and gain decks on KLU with a 200 ns step, checked against the null run;
-       ota_offset sweeps in 2 mV steps; faults aimed at stability, lvs and the logic bench
+       start-up and trim decks keep trtol at 7 beside the co-simulated logic; ota_offset as
+       transient ramps; faults aimed at stability, lvs and the logic bench
      - .ci/run prints its wall time and core count; the sum of run times is in the README

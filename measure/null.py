@@ -1,18 +1,33 @@
 """OTA offset against the DAC's half-span, by the null method.
 
-With the choppers held, the bench sweeps the bridge input for DAC codes 0 and 31 and the output
-crosses zero once in each sweep. The offset is minus the mean of the two nulls and the half-span
+With the choppers held, the bench ramps the bridge input for DAC codes 0 and 31 and the output
+crosses zero once in each ramp. The offset is minus the mean of the two nulls and the half-span
 is half their difference, so the amplifier is only read in its linear range."""
 
 import os
 import sys
 
+import numpy as np
+
 from .waveform import MeasureError, crossing, environment_folder, read_table, report
 
 
+# output either side of a null; farther out, the two points straddle a jump, not the linear range
+STRADDLE_V = 0.5
+
+
+def null(sweep):
+    x, y = np.asarray(sweep["input"], dtype=float), np.asarray(sweep["out"], dtype=float)
+    value = crossing(x, y)
+    nearest = np.argsort(np.abs(x - value))[:2]
+    if np.any(np.abs(y[nearest]) > STRADDLE_V):
+        raise MeasureError(f"the output jumps across zero near {value * 1e3:.3f} mV of input instead of passing through it")
+    return value
+
+
 def measure(code0, code31):
-    null0 = crossing(code0["input"], code0["out"])
-    null31 = crossing(code31["input"], code31["out"])
+    null0 = null(code0)
+    null31 = null(code31)
     half_span = abs(null0 - null31) / 2
     if half_span == 0:
         raise MeasureError("codes 0 and 31 null at the same input, so the DAC does nothing")

@@ -29,3 +29,16 @@ def test_negative_offset_gives_the_same_share():
 def test_output_that_never_crosses_fails():
     with pytest.raises(MeasureError):
         measure(sweep(60e-3), sweep(-19e-3))
+
+
+def test_jump_across_zero_fails():
+    # a second operating point: the output leaps from -0.9 V to +0.2 V between two points
+    code0 = sweep(13e-3)
+    code0["out"] = np.where(code0["input"] < 14e-3, np.minimum(code0["out"], -0.9), code0["out"])
+    with pytest.raises(MeasureError, match="jumps"):
+        measure(code0, sweep(-19e-3))
+
+
+def test_falling_ramp_gives_the_same_null():
+    falling = {name: values[::-1] for name, values in sweep(-19e-3).items()}
+    assert measure(sweep(13e-3), falling) == measure(sweep(13e-3), sweep(-19e-3))

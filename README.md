@@ -167,7 +167,7 @@ reads. Python in measure/ takes the figures from the waveforms and has its own t
 |---|---|
 | startup | Supply ramp, EN at 50 us, trim through d_cosim with trim_sar in Icarus, RRL, balanced bridge to 3 ms after EN, then a 4 mV bridge step and 1.5 ms more. Offset is the mean CH2 output over the ten chopping periods ending 3 ms after EN, divided by the CH2 step gain of the same run. Ripple is the 32 kHz Fourier amplitude over the same periods. Also prints the trim code and the code that the OTA offset calls for |
 | gain | Choppers running, code 16, RRL on, bridge stepped from -4 to +4 mV |
-| ota_offset | Choppers held, .dc sweeps of the bridge input find the null for codes 0 and 31 |
+| ota_offset | Choppers held, transient ramps of the bridge input find the null for codes 0 and 31 |
 | noise | .noise with the choppers held at codes 3, 16 and 28 (both ends of the window that the ota_offset row allows, and mid code), each with the input at that code's null; the worst code is the figure |
 | stability | One .ac run with every loop broken at a gate in its own copy of the circuit, all fed by the bias cell. measure/stability.py fails a loop that is not negative feedback at 1 mHz (printed as -180 deg), wraps the phase and takes the worst of all 0 dB crossings |
 | dac_temperature | Command: trims at -40 C with 9 mV added to the OTA input pair, holds the code at 85 C with the RRL restarted, and the reverse; the 32 kHz ripple at the CH2 output at the second temperature |
@@ -198,7 +198,10 @@ corner's supply, CLK and EN come through 1 kohm with 10 ns edges, IBIAS is a 2 u
 reltol = 1e-4. The start-up and gain decks use ngspice's KLU solver with a 200 ns step limit, which
 moved the start-up figures by less than 0.2 uV of offset and 0.03 mV of ripple against a 50 ns
 step. The null run (no mismatch, code 16, RRL on) reads 0.0129 uV at reltol = 1e-4 and 0.0099 uV at
-1e-5 with the 200 ns step (runs/review/null.txt), under 0.5 uV and 0.003 uV apart. The part after
+1e-5 with the 200 ns step (runs/review/null.txt), under 0.5 uV and 0.003 uV apart. The start-up
+deck and the trim deck of dac_temperature set `xtrtol=7`, because the co-simulated trim logic
+otherwise makes ngspice drop trtol from 7 to 1 for the whole circuit. The null and gain decks have
+no such device and run at 7, and the tt start-up figures moved by at most 0.003 uV of offset. The part after
 the bridge step stays at 1.5 ms, because at the slow corners the filters' corner falls to 780 Hz and
 a 1.2 ms tail read the step gain up to 0.1 dB high.
 

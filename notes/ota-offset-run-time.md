@@ -17,3 +17,6 @@ sweep points, not into loading the models.
 The sweeps take 2 mV steps instead of 1 mV. The points either side of each null stay within about
 0.2 V of output, where the amplifier is linear, and the ff_cold seed 1 sample gave the same offset
 and half-span to four digits (-0.2445 mV, 22.695 mV) at 25 s instead of 64 s in the same mode.
+
+The sweeps later gave way to transient ramps, after a .dc point landed on an unstable operating
+point (the note "ota_offset: .dc sweep read a null across a jump").
