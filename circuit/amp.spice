@@ -14,11 +14,12 @@ Xnc bias_cn bias_cn fold_ref vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.638 as=0
 Xnf fold_ref fold_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sets the folding nodes near 0.52 V at tt, 0.58 V at ss_cold
 Xnt bias_top bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xptd bias_top bias_top vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* reference of the top loads, strong inversion
+Xptd bias_top bias_top vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* reference of the top loads, strong inversion, doubled with them so they keep 9 uA
 Xnp bias_cp bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpp bias_cp bias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* regular pfet Vsg leaves about 0.3 V across the top loads
+Xpp bias_cp bias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Same device type as the cascodes, run 0.3 V to 0.4 V above its threshold. The top loads then
+* sit 0.1 V or more above their Vdsat at every corner.
 Xpq bias_t ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xnq bias_t bias_t vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * low-Vdsat reference for the nfet CMFB tails
@@ -31,22 +32,26 @@ Xp1p fold_p in_p tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69
 Xp1n fold_n in_n tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
 * folding sinks
-Xnsp fold_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=42 l=4 ad=12.18 as=12.18 pd=84.58 ps=84.58
-* 24 uA fixed; the dac and gm take about 5 uA more from each node, the CMFB sinks the rest
-Xnsn fold_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=42 l=4 ad=12.18 as=12.18 pd=84.58 ps=84.58
+Xnsp fold_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=38 l=4 ad=11.02 as=11.02 pd=76.58 ps=76.58
+* 22 uA fixed. The dac and gm take about 5 uA more from each node and the CMFB sinks the rest.
+Xnsn fold_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=38 l=4 ad=11.02 as=11.02 pd=76.58 ps=76.58
 Xnkp fold_p cm_ctl vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* CMFB sink, 4 uA at tt; strong inversion puts cm_ctl near 1 V (0.82 V at ss_cold) for the sense drains
+* CMFB sink, 6 uA at tt and 3 uA at ss_cold. The tail falls to 45 uA at ss_cold, so the fixed
+* sinks were cut by 2 uA to keep a mismatch draw there from asking these for less than nothing.
+* They run in triode at the hot corners, with cm_ctl up to 1.38 V.
 Xnkn fold_n cm_ctl vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascodes and top loads
 Xncp mid_p bias_cn fold_p vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 9 uA, intrinsic gain near 300 sets the first-stage gain
 Xncn mid_n bias_cn fold_n vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xpcp mid_p bias_cp load_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xpcn mid_n bias_cp load_n vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xplp load_p bias_top vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-* 9 uA fixed, regular pfet for its smaller mismatch (0.1 mV at the input)
-Xpln load_n bias_top vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+Xpcp mid_p bias_cp load_p vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* The cascode and the top load share the output device's Vsg, which is only 0.38 V at fs 85 C.
+* A regular pfet needs 0.11 V of Vdsat there, where the lvt one needed 0.37 V.
+Xpcn mid_n bias_cp load_n vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xplp load_p bias_top vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=4 ad=20.88 as=20.88 pd=144.6 ps=144.6
+* 9 uA fixed, regular pfet for its small mismatch, wide for a Vdsat of 0.13 V or less
+Xpln load_n bias_top vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=4 ad=20.88 as=20.88 pd=144.6 ps=144.6
 
 * output stage
 Xpop out_p mid_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58

@@ -103,10 +103,11 @@ the review results (doc/review.md).
        loop gain 39.3 dB and CMFB margin 38.8 deg at fs_hot
      - High
      - CMFB capacitor doubled to 10.8 pF, which moves its zero down and gives at least 52 deg
-       everywhere. Two resizings of the cascode bias met the loop gain in amp_tb but failed
-       ota_offset at ff_cold in the whole run, so the loop gain at fs_hot stays 0.7 dB short
-       (0.008 dB of gain) and is listed open
-     - amp_tb at the four corners and five crossings (make review-amp)
+       everywhere. Regular-Vt cascodes (w = 40, l = 1) under a regular diode, top loads twice as
+       wide, and folding sinks 2 uA lower so the CMFB sinks keep current at ss_cold: loop gain
+       56.3 dB or more everywhere
+     - amp_tb at the four corners and five crossings (make review-amp); ota_offset fails a ramp
+       whose output moves less than 2 V, which is how a latched common mode shows
    * - V3
      - The folding sinks give 42% of the noise power at ss_hot, so the noise row has 12% margin
      - Medium

@@ -14,10 +14,16 @@ from .waveform import MeasureError, crossing, environment_folder, read_table, re
 
 # output either side of a null; farther out, the two points straddle a jump, not the linear range
 STRADDLE_V = 0.5
+# A ramp of +/-40 mV takes a working amplifier across 2.5 V or more. An output that moves less has
+# lost its common mode (both outputs at a rail), even where it still crosses zero once.
+SPAN_V = 2.0
 
 
 def null(sweep):
     x, y = np.asarray(sweep["input"], dtype=float), np.asarray(sweep["out"], dtype=float)
+    span = float(np.ptp(y)) if len(y) else 0.0
+    if span < SPAN_V:
+        raise MeasureError(f"the output spans only {span:.3f} V over the ramp, so the amplifier's common mode has latched")
     value = crossing(x, y)
     nearest = np.argsort(np.abs(x - value))[:2]
     if np.any(np.abs(y[nearest]) > STRADDLE_V):

@@ -9,7 +9,7 @@ GAIN = 100
 
 def sweep(null):
     x = np.arange(-40e-3, 40.5e-3, 0.5e-3)
-    return {"input": x, "out": np.clip(GAIN * (x - null), -0.9, 0.9)}
+    return {"input": x, "out": np.clip(GAIN * (x - null), -1.3, 1.3)}
 
 
 def test_offset_and_half_span():
@@ -42,3 +42,11 @@ def test_jump_across_zero_fails():
 def test_falling_ramp_gives_the_same_null():
     falling = {name: values[::-1] for name, values in sweep(-19e-3).items()}
     assert measure(sweep(13e-3), falling) == measure(sweep(13e-3), sweep(-19e-3))
+
+
+def test_latched_common_mode_fails():
+    # both outputs at the supply: the difference still crosses zero, over a fraction of a volt
+    latched = sweep(13e-3)
+    latched["out"] = latched["out"] * 0.3
+    with pytest.raises(MeasureError, match="latched"):
+        measure(latched, sweep(-19e-3))

@@ -114,11 +114,11 @@ decisions aim at, leaves -1.26 to -0.04 mV of one-sided residual and the RRL set
 Each block's bench was run once, outside CI, at five crossings of the locked corners
 (review/crossings.toml: ss -40 C and ss 85 C with low passives, fs and ff at 85 C and 1.71 V with
 low passives, ff -40 C 1.89 V with high passives), recorded in runs/review/amp.txt and
-runs/review/crossings.txt. Every block still works there. The amplifier's CMFB capacitor is now
-10.8 pF, which keeps at least 52.3 deg of CMFB margin everywhere. Its loop gain is 39.3 dB at
-fs_hot against the 40 dB that the review asked for (a gain loss 0.008 dB larger). Two resizings of
-the cascode bias met it in amp_tb and failed ota_offset at ff_cold in whole runs, so this case
-stays open in signoff/pending with its figure (notes/amp-cascode-headroom-hot.md).
+runs/review/crossings.txt. Every block still works there. The amplifier keeps 56.3 dB of loop gain
+at fs_hot (40 dB asked) and 54.1 deg of CMFB margin or more everywhere. Its pfet cascodes are
+regular-Vt devices under a regular diode, because at fs 85 C the output device leaves only 0.38 V
+for the cascode and the top load together, and an lvt cascode alone needed 0.37 V of Vdsat there
+(notes/amp-cascode-headroom-hot.md).
 
 ## Sign-off
 
