@@ -27,11 +27,11 @@ DAC from the sign of the integrator, then hands over to the RRL.
 
 ## Results
 
-The figures come from one `.ci/run` on a clean clone of the code as committed, with an empty
-HOME, which ran the pytest tests and `signoff run` on both configurations: signoff/brochop.toml
-ended SIGNOFF PASS (21 of 21 rows met, 3 of 3 planted faults caught) and signoff/rrl_core.toml
-ended SIGNOFF PASS (DRC, LVS, extraction, core_ripple and its layout fault), in 31 min 43 s of wall
-time on 8 cores. In the readout every block is a transistor schematic except rrl_core, which is
+The figures come from one `.ci/run` on a clean clone of the circuits, benches and measures as
+committed, with an empty HOME, which ran the pytest tests and `signoff run` on both
+configurations. signoff/brochop.toml ended SIGNOFF PASS (21 of 21 rows met, 3 of 3 planted faults
+caught) and signoff/rrl_core.toml ended SIGNOFF PASS (DRC, LVS, extraction, core_ripple and its
+layout fault), in 26 min 32 s of wall time on 8 cores. In the readout every block is a transistor schematic except rrl_core, which is
 its extracted netlist (capacitance only), so every row whose bench holds the core (startup, gain,
 noise, dac_temperature, model) is judged on the extracted core. The stability bench keeps
 schematic copies of the core's blocks, because its loops are broken inside them. Corners are those
@@ -43,31 +43,31 @@ choppers held. doc/datasheet.md has the same figures with min, typical and max.
 | Row | Limit | Result | Where | Run, source |
 |---|---|---|---|---|
 | Gain at 10 Hz, bridge to filter output | 40 dB +/-0.5 dB | 39.91 (ff_cold) to 40.14 dB (ss_hot) | every corner | gain, schematic with extracted core |
-| Offset after trim, from the CH2 output | within 20 uV | +0.03 to +0.27 uV | every corner, two seeds | startup, schematic with extracted core |
-| 32 kHz ripple at the CH2 output | at most 5 mV | 0.05 to 0.60 mV | every corner, two seeds | startup, schematic with extracted core |
-| OTA offset, share of the DAC half-span | at most 80% | 0.03 to 18.6% | every corner, twenty seeds | ota_offset, schematic |
-| Noise, 1 to 200 Hz, input-referred | at most 0.6 uVrms | 0.544 uVrms, worst of codes 3, 16 and 28, estimate from .noise | ss_hot | noise, schematic with extracted core |
-| Supply current, bridge excluded | at most 400 uA | 209.5 to 215.7 uA | tt, two seeds | startup, schematic with extracted core |
+| Offset after trim, from the CH2 output | within 20 uV | +0.01 to +0.26 uV | every corner, two seeds | startup, schematic with extracted core |
+| 32 kHz ripple at the CH2 output | at most 5 mV | 0.21 to 0.56 mV | every corner, two seeds | startup, schematic with extracted core |
+| OTA offset, share of the DAC half-span | at most 80% | 0.38 to 13.5% | every corner, twenty seeds | ota_offset, schematic |
+| Noise, 1 to 200 Hz, input-referred | at most 0.6 uVrms | 0.537 uVrms, worst of codes 3, 16 and 28, estimate from .noise | ss_hot | noise, schematic with extracted core |
+| Supply current, bridge excluded | at most 400 uA | 209.8 to 214.5 uA | tt, two seeds | startup, schematic with extracted core |
 | Whole readout after trim, step gain | 40 dB +/-0.5 dB | 39.97 dB at tt; 39.91 to 40.08 dB over all corners | every corner, two seeds | startup, schematic with extracted core |
-| Phase margin: OTA, OTA CMFB | at least 45 deg | 66.5 to 72.6, 69.6 to 77.7 deg | every corner | stability, schematic |
-| Phase margin: integrator, integrator CMFB | at least 45 deg | 65.9 to 74.3, 92.2 to 98.0 deg | every corner | stability, schematic |
+| Phase margin: OTA, OTA CMFB | at least 45 deg | 66.5 to 72.5, 74.0 to 85.7 deg | every corner | stability, schematic |
+| Phase margin: integrator, integrator CMFB | at least 45 deg | 65.9 to 74.2, 92.2 to 98.0 deg | every corner | stability, schematic |
 | Phase margin: RRL, Sallen-Key op-amp | at least 45 deg | 89.4 to 89.6, 58.3 to 73.0 deg | every corner | stability, schematic |
-| Model ripple suppression against transistors | within 3 dB | -0.24 dB (72.22 dB model, 72.46 dB transistors, code 17) | tt | model, loop model against schematic with extracted core |
+| Model ripple suppression against transistors | within 3 dB | -0.23 dB (72.22 dB model, 72.44 dB transistors, code 17) | tt | model, loop model against schematic with extracted core |
 | Trim logic bench failures, unknown outputs after reset | 0, 0 | 0 of 28 cases, 0 | | logic_bench, Icarus around the loop model |
 | Trim logic setup and hold slack, route violations | no negative slack, 0 | 998.7 ns, 0.146 ns, 0 violations | slow and fast, 5% derate | logic_flow, stock OpenROAD flow on sky130hd |
-| Ripple with the code trimmed at one temperature extreme and held at the other (project row) | at most 5 mV | 0.040 mV (-40 to 85 C), 0.037 mV (85 to -40 C), code 21 both ways | tt | dac_temperature, schematic with extracted core |
+| Ripple with the code trimmed at one temperature extreme and held at the other (project row) | at most 5 mV | 0.039 mV (-40 to 85 C), 0.037 mV (85 to -40 C), code 21 both ways | tt | dac_temperature, schematic with extracted core |
 | Ripple floor of the drawn core | at most 5 mV | 0.26 to 0.32 mV | tt, two seeds (0.34 to 0.44 mV at ss_cold by `signoff sim`) | core_ripple, extracted core |
 | Core DRC, LVS, extraction | clean, match | no violation, 163 devices and 17 ports match | | rrl_core |
-| Noise, stretch | at most 0.4 uVrms | 0.544 uVrms, missed | ss_hot | noise, schematic with extracted core |
-| Offset, stretch | within 5 uV | +0.03 to +0.27 uV | every corner, two seeds | startup, schematic with extracted core |
-| Filter offset, input-referred (reported) | none | 5.9 to 10.7 uV | every corner, two seeds | startup, schematic with extracted core |
+| Noise, stretch | at most 0.4 uVrms | 0.537 uVrms, missed | ss_hot | noise, schematic with extracted core |
+| Offset, stretch | within 5 uV | +0.01 to +0.26 uV | every corner, two seeds | startup, schematic with extracted core |
+| Filter offset, input-referred (reported) | none | -14.4 to -3.0 uV | every corner, two seeds | startup, schematic with extracted core |
 
-Two items stay open in signoff/pending: the amplifier's loop gain at one crossing (see Crossings)
-and the sum of run times of one whole run (see Verification). Every row of the specification is
-built.
+signoff/pending holds no open item, and every row of the specification is built. The noise
+stretch goal (0.4 uVrms) is missed at 0.537 uVrms.
 
-In every start-up run the trim lands within one code of the code that the OTA offset calls for (13
-or 14 against a fitted 13.81 to 14.54), and the RRL takes the rest, up to one DAC step.
+In every start-up run the trim lands at most 1.02 codes from the code that the OTA offset calls
+for (13 to 15 against a fitted 13.66 to 15.12), and the RRL takes the rest, up to about one DAC
+step.
 
 ### Drawn RRL core
 
@@ -104,9 +104,9 @@ step, gm's transconductance and range, Rint and Cint, the integrator's DC gain a
 plus CH3 offset from the extracted core, the filters' f0 and Q), then runs the model and the
 transistors with the code forced to 17, RRL off and on. At tt the RRL-on ripple (about 0.06 mV)
 is set by the integrator plus CH3 offset and the integrator's finite DC gain, both positive, and
-the model matches the transistors within 0.24 dB. Longer records use the model alone (`make
+the model matches the transistors within 0.23 dB. Longer records use the model alone (`make
 model-records`, runs/model/): over 221 offsets the trim always lands on the code that five sign
-decisions aim at, leaves -1.26 to -0.04 mV of one-sided residual and the RRL settles within
+decisions aim at, leaves -1.26 to -0.03 mV of one-sided residual and the RRL settles within
 0.44 ms after DONE.
 
 ### Crossings
@@ -135,9 +135,8 @@ off yet. In the last CI run both configurations ended SIGNOFF PASS. The release 
 | signoff/rrl_core.toml | SIGNOFF PASS rrl_core: 6 passed; not applicable: lef, rebuilt, goals |
 | signoff/brochop.toml | SIGNOFF PASS brochop: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals |
 
-Both were run on the final code, outside CI. signoff/pending still holds two of the project's own
-open items (the amplifier's loop gain at fs_hot and the run-time budget), which signoff does not
-read, so no release is cut while they stand.
+Both were run outside CI on the code of the last CI run, whose tables they repeat value for value.
+signoff/pending holds no open item.
 
 ## Use
 
@@ -197,8 +196,8 @@ corner's supply, CLK and EN come through 1 kohm with 10 ns edges, IBIAS is a 2 u
 100 Mohm beside it, each output carries 10 pF, and decks that measure offset or ripple run with
 reltol = 1e-4. The start-up and gain decks use ngspice's KLU solver with a 200 ns step limit, which
 moved the start-up figures by less than 0.2 uV of offset and 0.03 mV of ripple against a 50 ns
-step. The null run (no mismatch, code 16, RRL on) reads 0.0129 uV at reltol = 1e-4 and 0.0099 uV at
-1e-5 with the 200 ns step (runs/review/null.txt), under 0.5 uV and 0.003 uV apart. The start-up
+step. The null run (no mismatch, code 16, RRL on) reads 0.0116 uV at reltol = 1e-4 and 0.0149 uV at
+1e-5 with the 200 ns step (runs/review/null.txt), under 0.5 uV and 0.0033 uV apart. The start-up
 deck and the trim deck of dac_temperature set `xtrtol=7`, because the co-simulated trim logic
 otherwise makes ngspice drop trtol from 7 to 1 for the whole circuit. The null and gain decks have
 no such device and run at 7, and the tt start-up figures moved by at most 0.003 uV of offset. The part after
@@ -209,14 +208,13 @@ a 1.2 ms tail read the step gain up to 0.1 dB high.
 
 .ci/run prints the sum of the run times under build/signoff (each run folder from its deck or
 command line to its last file, planted-fault runs included) beside its wall time and core count.
-The last CI run on 8 cores took 31 min 43 s of wall time and 182.1 run-minutes: 179.8 for brochop
-(startup 101.9, ota_offset 26.3, gain 21.1, noise 9.7, dac_temperature 8.5, stability 3.0, model
-2.5, logic_flow 1.6, the three faults 5.3) and 2.3 for rrl_core, against the 150 that a 2-core
-machine can take in CI's two hours. The eight start-up runs take about 12.7 minutes each under
-signoff, which runs ngspice in the kit's HSPICE compatibility mode. The next CI run of the same code took 34 min 58 s and 198.8 run-minutes, so
-the sum moves by about 10% with the machine's load. The ota_offset sweeps take 2 mV
-steps (notes/ota-offset-run-time.md), which saved about 45 minutes. The budget stays open in
-signoff/pending with this figure.
+The last CI run on 8 cores took 26 min 32 s of wall time and 129.6 run-minutes, against the 150
+that a 2-core machine can take in CI's two hours: startup 55.9, ota_offset 26.4, gain 15.8, noise
+9.9, dac_temperature 6.6, the three faults 6.0, stability 2.8, model 2.5, logic_flow 1.8 and
+core_ripple of rrl_core 1.9. Two CI runs of one earlier commit took 182.1 and 198.8, so the sum
+moves by about 10% with the machine's load. Most of the saving came from the start-up runs, which
+take about 7 minutes each instead of 12.7 since their decks keep trtol at 7. The co-simulated trim
+logic had made ngspice cut it to 1 (notes/startup-xspice-trtol.md).
 
 ## Repository
 

@@ -64,21 +64,21 @@ the extremes given beside each one:
 Min and max are taken over every corner and mismatch sample that the row names, and typ is the mean
 at tt. The source says whether a figure comes from the transistor schematics, from the extracted
 RRL core or from the loop model. Noise is an estimate from `.noise` with the choppers held, because
-ngspice has no periodic noise analysis. The values come from ../ci-check/build/signoff/brochop/spec/values.csv, ../ci-check/build/signoff/rrl_core/spec/values.csv, left by `signoff run`.
+ngspice has no periodic noise analysis. The values come from build/signoff/brochop/spec/values.csv, build/signoff/rrl_core/spec/values.csv, left by `signoff run`.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Corners, runs | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
 | Gain at 10 Hz, bridge to filter output | 39.91 | 39.97 | 40.14 | dB | 39.5 to 40.5 | tt, ss_hot, ss_cold, ff_cold; 4 | schematic with the extracted core | gain |
-| Input offset after trim, from the CH2 output, mean of the ten chopping periods ending 3 ms after enable | 0.03353 | 0.1903 | 0.2699 | uV | -20 to 20 | tt, ss_hot, ss_cold, ff_cold; 8 | schematic with the extracted core | startup |
-| 32 kHz ripple amplitude at the CH2 output, bridge balanced, same window | 0.0456 | 0.3213 | 0.6025 | mV | at most 5 | tt, ss_hot, ss_cold, ff_cold; 8 | schematic with the extracted core | startup |
-| OTA offset with choppers held, as a share of the offset DAC's half-span | 0.02962 | 3.657 | 18.62 | % | at most 80 | tt, ss_hot, ss_cold, ff_cold; 80 | schematic | ota_offset |
-| Input-referred noise 1 to 200 Hz, estimated from .noise with choppers held | 0.5436 |  | 0.5436 | uVrms | at most 0.6 | ss_hot; 1 | schematic with the extracted core | noise |
-| Supply current, bridge excitation excluded, mean over the offset window | 209.5 | 212.6 | 215.7 | uA | at most 400 | tt; 2 | schematic with the extracted core | startup |
-| Ripple suppression (RRL on against off), model against transistors | -0.2384 | -0.2384 | -0.2384 | dB | -3 to 3 | tt; 1 | model against schematic with the extracted core | model |
+| Input offset after trim, from the CH2 output, mean of the ten chopping periods ending 3 ms after enable | 0.005755 | 0.1885 | 0.2569 | uV | -20 to 20 | tt, ss_hot, ss_cold, ff_cold; 8 | schematic with the extracted core | startup |
+| 32 kHz ripple amplitude at the CH2 output, bridge balanced, same window | 0.2112 | 0.3469 | 0.5561 | mV | at most 5 | tt, ss_hot, ss_cold, ff_cold; 8 | schematic with the extracted core | startup |
+| OTA offset with choppers held, as a share of the offset DAC's half-span | 0.3781 | 3.503 | 13.5 | % | at most 80 | tt, ss_hot, ss_cold, ff_cold; 80 | schematic | ota_offset |
+| Input-referred noise 1 to 200 Hz, estimated from .noise with choppers held | 0.5375 |  | 0.5375 | uVrms | at most 0.6 | ss_hot; 1 | schematic with the extracted core | noise |
+| Supply current, bridge excitation excluded, mean over the offset window | 209.8 | 212.2 | 214.5 | uA | at most 400 | tt; 2 | schematic with the extracted core | startup |
+| Ripple suppression (RRL on against off), model against transistors | -0.226 | -0.226 | -0.226 | dB | -3 to 3 | tt; 1 | model against schematic with the extracted core | model |
 | Whole readout after start-up and trim: filter output step over bridge step | 39.97 | 39.97 | 39.97 | dB | 39.5 to 40.5 | tt; 2 | schematic with the extracted core | startup |
 | Whole readout after start-up and trim, every corner | 39.91 | 39.97 | 40.08 | dB | 39.5 to 40.5 | tt, ss_hot, ss_cold, ff_cold; 8 | schematic with the extracted core | startup |
-| OTA differential loop phase margin, in its feedback network and load | 66.54 | 70.07 | 72.57 | deg | at least 45 | tt, ss_hot, ss_cold, ff_cold; 4 | schematic | stability |
-| OTA common-mode feedback loop phase margin | 69.62 | 75.36 | 77.7 | deg | at least 45 | tt, ss_hot, ss_cold, ff_cold; 4 | schematic | stability |
+| OTA differential loop phase margin, in its feedback network and load | 66.48 | 70.11 | 72.51 | deg | at least 45 | tt, ss_hot, ss_cold, ff_cold; 4 | schematic | stability |
+| OTA common-mode feedback loop phase margin | 73.96 | 77.82 | 85.73 | deg | at least 45 | tt, ss_hot, ss_cold, ff_cold; 4 | schematic | stability |
 | RRL integrator amplifier differential loop phase margin | 65.93 | 71.17 | 74.25 | deg | at least 45 | tt, ss_hot, ss_cold, ff_cold; 4 | schematic | stability |
 | RRL integrator common-mode feedback loop phase margin | 92.17 | 95.38 | 97.97 | deg | at least 45 | tt, ss_hot, ss_cold, ff_cold; 4 | schematic | stability |
 | Ripple-reduction loop phase margin, choppers held | 89.42 | 89.49 | 89.62 | deg | at least 45 | tt, ss_hot, ss_cold, ff_cold; 4 | schematic | stability |
@@ -88,11 +88,11 @@ ngspice has no periodic noise analysis. The values come from ../ci-check/build/s
 | Worst setup slack of the trim logic, slow and fast corners | 998.7 | 998.7 | 998.7 | ns | at least 0 | tt; 1 | logic simulation or flow | logic_flow |
 | Worst hold slack of the trim logic, slow and fast corners | 0.1462 | 0.1462 | 0.1462 | ns | at least 0 | tt; 1 | logic simulation or flow | logic_flow |
 | Detailed-route violations of the trim logic | 0 | 0 | 0 | count | at most 0 | tt; 1 | logic simulation or flow | logic_flow |
-| 32 kHz ripple at the CH2 output with the code trimmed at -40 C held at 85 C, and the reverse, 9 mV of added OTA offset | 0.0396 | 0.0396 | 0.0396 | mV | at most 5 | tt; 1 | schematic with the extracted core | dac_temperature |
+| 32 kHz ripple at the CH2 output with the code trimmed at -40 C held at 85 C, and the reverse, 9 mV of added OTA offset | 0.03885 | 0.03885 | 0.03885 | mV | at most 5 | tt; 1 | schematic with the extracted core | dac_temperature |
 | Ripple floor of the drawn and extracted RRL core: the 32 kHz amplitude at its CH3 input that holds its output still, from its own offset, mismatch and charge injection | 0.2562 | 0.2861 | 0.316 | mV | at most 5 | tt; 2 | extracted core | core_ripple |
-| Offset added by the Sallen-Key pair, input-referred (reported) (stretch) | 5.901 | 8.653 | 10.7 | uV | reported | tt, ss_hot, ss_cold, ff_cold; 8 | schematic with the extracted core | startup |
-| Input-referred noise 1 to 200 Hz, stretch | 0.5436 |  | 0.5436 | uVrms | at most 0.4 | ss_hot; 1 | schematic with the extracted core | noise |
-| Input offset after trim, stretch | 0.03353 | 0.1903 | 0.2699 | uV | -5 to 5 | tt, ss_hot, ss_cold, ff_cold; 8 | schematic with the extracted core | startup |
+| Offset added by the Sallen-Key pair, input-referred (reported) (stretch) | -14.43 | -8.631 | -2.98 | uV | reported | tt, ss_hot, ss_cold, ff_cold; 8 | schematic with the extracted core | startup |
+| Input-referred noise 1 to 200 Hz, stretch | 0.5375 |  | 0.5375 | uVrms | at most 0.4 | ss_hot; 1 | schematic with the extracted core | noise |
+| Input offset after trim, stretch | 0.005755 | 0.1885 | 0.2569 | uV | -5 to 5 | tt, ss_hot, ss_cold, ff_cold; 8 | schematic with the extracted core | startup |
 
 ## Trim procedure
 
@@ -135,12 +135,12 @@ From the loop model with the parameters of runs/model/params_tt.txt, by `python3
 
 | Figure | Value |
 |---|---|
-| gain | 98.9331 |
-| gain_db | 39.9068 |
-| gain_error_pct | -1.06694 |
-| nonlinearity_pct | 1.42929e-10 |
-| nonlinearity_at_mv | -3.5 |
-| output_offset_mv | -1.35671e-09 |
+| gain | 98.9379 |
+| gain_db | 39.9073 |
+| gain_error_pct | -1.06207 |
+| nonlinearity_pct | 1.88985e-10 |
+| nonlinearity_at_mv | -4 |
+| output_offset_mv | -1.21837e-09 |
 
 ### Trim over offsets across the DAC span, with the RRL after it
 
@@ -152,12 +152,12 @@ From the loop model with the parameters of runs/model/params_tt.txt, by `python3
 | offsets_in_span | 201 |
 | code_error_max | 1 |
 | codes_off_bracket | 0 |
-| residual_min_mv | -1.26269 |
-| residual_max_mv | -0.03637 |
+| residual_min_mv | -1.26418 |
+| residual_max_mv | -0.034775 |
 | trim_time_ms | 0.648438 |
 | settle_max_ms | 0.4375 |
 | unsettled_in_span | 0 |
-| ripple_end_max_in_span_mv | 0.0183562 |
+| ripple_end_max_in_span_mv | 0.0183893 |
 
 ### Long output spectrum
 
@@ -165,10 +165,10 @@ From the loop model with the parameters of runs/model/params_tt.txt, by `python3
 
 | Figure | Value |
 |---|---|
-| signal_mv | 197.849 |
-| thd_db | -122.853 |
+| signal_mv | 197.859 |
+| thd_db | -122.852 |
 | chop_32k_dbc | -135.49 |
-| chop_64k_dbc | -166.682 |
+| chop_64k_dbc | -166.684 |
 | resolution_hz | 1.99998 |
 
 
@@ -208,5 +208,4 @@ Rows not met or not built yet, as signoff/pending lists them for the last run:
 
 | Item | Reason |
 |---|---|
-| amp_crossings | amp_tb at fs_hot (fast nfets, 85 C, 1.71 V, passives low): loop gain 39.3 dB, 40 dB asked; two recorded resizings met amp_tb but failed ota_offset at ff_cold (and the first, readout at ss_cold); CMFB margin mended (52.3 deg or more) |
-| ci_budget | sum of run times of one whole CI run 182.1 minutes (brochop 179.8 with its faults, rrl_core 2.3; 198.8 in a second run of the same code), 150 asked; the eight start-up runs take 101.9 of them at about 12.7 minutes each |
+| none | |

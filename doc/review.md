@@ -8,18 +8,18 @@ R and S rows were last run on the transistor schematics; V rows name their runs,
 
 | # | Test or run | Result |
 |---|---|---|
-| R1 | amp_tb at tt, ss_hot, ss_cold and ff_cold (runs/review/amp.txt); gain row at every corner | Open-loop gain 96.1 to 103.6 dB, loop gain 55.9 dB (ss_hot) to 63.6 dB (ff_cold), so T stays above 600. Closed-loop gain 39.87 to 40.09 dB in the block bench and 39.90 to 40.13 dB in the chopped gain bench |
-| R2 | startup prints trim_code beside ideal_code, the code that a straight-line fit through the search's own steps calls for | trim_code lands within one code of ideal_code in all eight start-up runs: 14 against 14.23 and 14.64 at tt, 14 against 14.11 and 14.54 at ss_hot, 13 and 14 against 13.97 and 14.61 at ss_cold, 14 against 14.35 and 14.78 at ff_cold |
+| R1 | amp_tb at tt, ss_hot, ss_cold and ff_cold (runs/review/amp.txt); gain row at every corner | Open-loop gain 101.0 to 104.2 dB, loop gain 60.8 dB (ss_hot) to 64.3 dB (ff_cold), so T stays above 1000. Closed-loop gain 39.87 to 40.10 dB in the block bench and 39.91 to 40.14 dB in the chopped gain bench |
+| R2 | startup prints trim_code beside ideal_code, the code that a straight-line fit through the search's own steps calls for | trim_code lands at most 1.02 codes from ideal_code in the eight start-up runs of the last CI run (13 to 15 against 13.66 to 15.12) |
 | R3 | chopper_tb at ss_cold (runs/review/chopper.txt) | 35 to 369 ohm over 0.5 to 1.2 V, 178 ohm at vcm, with no dead band. CH1 is 80 ohm at vcm at tt |
 | R4 | opamp2_tb at ss_cold (runs/review/opamp2.txt) | Follower error at most 0.05 mV over vcm +/-0.3 V, phase margin 73 degrees |
-| R5 | ota_offset half-span at every corner | Half-span 17.0 mV (ss_hot and ss_cold, worst of twenty seeds) to 26.9 mV (ff_cold), at least the 16 mV asked for; the OTA offset uses at most 13.4% of it. Before the DAC step was raised to 25 mV the worst seed gave 15.7 mV (notes/dac-span-mismatch.md) |
-| R6 | startup rows at every corner with two seeds; the model's trim record over 221 offsets, the MSB transition among them | The trim lands within one code of the fitted ideal code in every start-up run, and the RRL takes the rest. In the model (runs/model/trim.txt) every code is the one that five sign decisions aim at, the residual is -1.26 to -0.04 mV, one-sided, and the RRL settles within 0.44 ms after DONE for every offset inside the span; logic_bench checks the MSB transition from both sides |
-| R7 | ota_offset by the null method, with known-answer tests in tests/test_null.py | Nulls are found in the amplifier's linear range; the tests catch a swapped sign and a missing crossing |
-| R8 | model_suppression, code forced to 17, integrator DC gain and integrator plus CH3 offset from block simulations | Suppression 72.46 dB on the transistors and 72.22 dB in the model at tt, an error of -0.24 dB against +/-3 dB (`signoff sim signoff/brochop.toml model --corner tt`) |
-| R9 | startup supply current, gain and readout rows, with the bridge on its own excitation source | Supply current 207 to 212 uA at tt, bridge excluded |
-| R10 | null_run and null_run_tight at tt (runs/review/null.txt) | 0.0355 uV at reltol = 1e-4 and 0.0358 uV at 1e-5: under 0.5 uV, and 0.0003 uV apart |
-| R11 | .ci/run prints its wall time; start-up minutes in the README | The whole run took 28 minutes on 8 cores; start-up runs take 17.0 to 19.0 minutes each |
-| S1 | dac_temperature row: trim at one temperature extreme with 9 mV added to the OTA input pair, hold the code at the other | Code 21 in both directions; ripple 0.040 mV after -40 to 85 C and 0.037 mV after 85 to -40 C, against 5 mV (CI run, tt) |
+| R5 | ota_offset half-span at every corner | Half-span 16.96 mV (ss_hot, worst of twenty seeds) to 26.86 mV (ff_cold), at least the 16 mV asked for, and the OTA offset uses at most 13.5% of it (last CI run). Before the DAC step was raised to 25 mV the worst seed gave 15.7 mV (notes/dac-span-mismatch.md) |
+| R6 | startup rows at every corner with two seeds; the model's trim record over 221 offsets, the MSB transition among them | The trim lands at most 1.02 codes from the fitted ideal code in every start-up run, and the RRL takes the rest. In the model (runs/model/trim.txt) every code is the one that five sign decisions aim at, the residual is -1.26 to -0.03 mV, one-sided, and the RRL settles within 0.44 ms after DONE for every offset inside the span; logic_bench checks the MSB transition from both sides |
+| R7 | ota_offset by the null method, with known-answer tests in tests/test_null.py | The input is ramped in a transient and the nulls are found in the amplifier's linear range. The tests catch a swapped sign, a missing crossing, a jump across zero and a latched common mode |
+| R8 | model_suppression, code forced to 17, integrator DC gain and integrator plus CH3 offset from block simulations | Suppression 72.44 dB on the transistors and 72.22 dB in the model at tt, an error of -0.23 dB against +/-3 dB (model row of the last CI run) |
+| R9 | startup supply current, gain and readout rows, with the bridge on its own excitation source | Supply current 209.8 to 214.5 uA at tt, bridge excluded (last CI run) |
+| R10 | null_run and null_run_tight at tt (runs/review/null.txt) | 0.0116 uV at reltol = 1e-4 and 0.0149 uV at 1e-5: under 0.5 uV, and 0.0033 uV apart |
+| R11 | .ci/run prints its wall time; start-up minutes in the README | The last whole run took 26 min 32 s on 8 cores; start-up runs take about 7 minutes each |
+| S1 | dac_temperature row: trim at one temperature extreme with 9 mV added to the OTA input pair, hold the code at the other | Code 21 in both directions; ripple 0.039 mV after -40 to 85 C and 0.037 mV after 85 to -40 C, against 5 mV (last CI run, tt) |
 | S2 | startup with the extracted rrl_core | The startup, gain, noise and dac_temperature rows simulate the extracted core (see V7) |
 | V1 | noise at codes 3, 16 and 28 at ss_hot, each at its own null (runs/review/noise.txt holds the contribution table) | 0.537, 0.518 and 0.537 uVrms at codes 3, 16 and 28 (0.90 and 1.06 uVrms at the end codes before the bias filter) |
 | V2 | amp_tb at the four corners and five crossings (runs/review/amp.txt) | Met. Loop gain 56.3 dB (fs_hot) to 64.5 dB (ff_cold_high), loop margin 62.9 deg or more, CMFB margin 54.1 deg or more. The cascodes are regular-Vt pfets (w = 40, l = 1) under a regular diode (w = 1, l = 2.5), the top loads are twice as wide, and the folding sinks take 22 uA instead of 24 uA. That last change mends a latch found on the way: with the first sizes the CMFB sinks kept 0.5 to 0.7 uA at ss_cold, and in 4 of 20 samples cm_ctl fell to 0.1 V with both outputs at the supply. The two earlier resizings failed ota_offset at ff_cold only through the .dc sweep, which restarted each point with gmin stepping; the bench now ramps the input in a transient (notes/amp-cascode-headroom-hot.md) |
@@ -28,7 +28,7 @@ R and S rows were last run on the transistor schematics; V rows name their runs,
 | V5 | tests/test_startup.py: the same CH2 offset at gain 50 reads twice that at gain 100 | Passes; startup refers offset by its own CH2 step gain (39.91 to 39.99 dB in the CI run) |
 | V6 | every block bench at five crossings (runs/review/crossings.txt, runs/review/amp.txt) | Every block works at every crossing. gm 2.48 to 3.32 uS, integrator margin 67.0 to 73.5 deg and DC gain down to 74.7 dB at ff_hot, opamp2 margin 53.8 deg at fs_hot, Sallen-Key corner 779 to 1412 Hz. The integrator bench's slow-ramp measure finds nothing at ff_cold_high, as at ss_hot and ss_cold, so that one figure is missing there. The amplifier's misses are V2 |
 | V7 | rrl_core drawn and extracted; startup rows on the extracted core | signoff/rrl_core.toml ends SIGNOFF PASS (DRC clean, 163 devices and 17 ports match, core_ripple 0.26 to 0.32 mV); startup offset -0.21 to +0.18 uV and ripple 0.09 to 0.74 mV on the extracted core |
-| V8 | .ci/run prints its wall time, core count and the sum of run times | Open. The last CI run took 31 min 43 s on 8 cores and 182.1 run-minutes (brochop 179.8 with its faults, rrl_core 2.3) against 150; the eight start-up runs take 101.9 of them. ota_offset sweeps in 2 mV steps saved about 45 minutes; listed in signoff/pending |
+| V8 | .ci/run prints its wall time, core count and the sum of run times | Met. The last CI run took 26 min 32 s on 8 cores and 129.6 run-minutes (150 asked), with the eight start-up runs at 55.9 of them. The start-up and trim decks keep trtol at 7 beside the co-simulated logic (it was 101.9 minutes for the start-up runs before), and ota_offset ramps its input in a transient instead of .dc sweeps |
 
 ## Planted faults
 

@@ -29,3 +29,8 @@ zero, which is a jump and not the linear range.
 At ff_cold the 19 other seeds gave the same offsets as the 2 mV sweep to within 4.6 uV, and half-
 spans 4 uV wider. Seed 14 reads -2.61 mV and 21.96 mV (11.9%). A sample takes about 12 CPU-seconds
 instead of 20.
+
+Some samples still reach their first operating point through ngspice's transient fallback, which
+signoff notes, and that leaves the DAC's unit-bias filter (2 Mohm into 22 pF, 44 us) short of its
+final value. The ramps reach their nulls 375 us or more after the start, more than eight of its
+time constants later.
