@@ -5,13 +5,23 @@ CORNERS := tt ss_hot ss_cold ff_cold
 CROSSINGS := ss_cold_low ss_hot_low fs_hot ff_hot ff_cold_high
 BLOCK_BENCHES := amp_tb dac_tb gm_tb integrator_tb latch_tb chopper_tb clockgen_tb opamp2_tb sallen_key_tb bias_tb
 PYTHON ?= python3
+TOOLS := ngspice iverilog vvp magic netgen klayout signoff
+
+# A pipe through tee keeps the status of the command before it.
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
 PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout sim curves datasheet model-params model-records check test signoff review review-amp review-chopper review-sallen-key review-crossings null clean
+.PHONY: setup all layout sim curves datasheet model-params model-records check test signoff review review-amp review-chopper review-sallen-key review-crossings review-noise null clean
 
 all: build/trim_sar.vvp
+
+# Python packages of the measures, and the tools that the machine image must have
+setup:
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "$$tool is not installed on this machine"; exit 1; }; done
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # trim logic for the co-simulated benches
 build/trim_sar.vvp: rtl/trim_sar.sv tb/trim_sar_cosim.sv
@@ -29,7 +39,7 @@ build/rrl_core.gds: layout/rrl_core.tcl
 	@test -f $@ || { grep -i error build/rrl_core.magic.log; echo "layout/rrl_core.tcl wrote no GDS"; exit 1; }
 
 # start-up transient at typical, with its plot
-sim: all
+sim: setup all layout
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt | tee build/startup_tt.log
 	$(PYTHON) -m measure.plot_startup build/signoff/brochop.sim.startup/spec/startup/tt_sample_1/startup.dat doc/startup_tt.png \
 	  "make sim (signoff sim startup --corner tt, seed 1), schematic with extracted rrl_core"
@@ -65,7 +75,7 @@ datasheet:
 	$(PYTHON) -m measure.datasheet --values build/signoff/brochop/spec/values.csv \
 	  --values build/signoff/rrl_core/spec/values.csv --out doc/datasheet.md
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: all layout
@@ -75,12 +85,13 @@ signoff: all layout
 check: test signoff
 
 # review runs, recorded under runs/review
-review: review-amp review-chopper review-sallen-key review-crossings null
+review: review-amp review-chopper review-sallen-key review-crossings review-noise null
 
 review-amp: all
 	@mkdir -p runs/review
 	(for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) amp_tb --corner $$corner; done; \
-	 for corner in $(CROSSINGS); do $(SIGNOFF) sim review/crossings.toml amp_tb --corner $$corner; done) | tee runs/review/amp.txt
+	 for corner in $(CROSSINGS); do $(SIGNOFF) sim review/crossings.toml amp_tb --corner $$corner; done; \
+	 $(SIGNOFF) sim review/crossings.toml ota_offset) | tee runs/review/amp.txt
 
 review-chopper: all
 	@mkdir -p runs/review
@@ -95,6 +106,13 @@ review-crossings: all
 	@mkdir -p runs/review
 	for bench in $(BLOCK_BENCHES); do for corner in $(CROSSINGS); do \
 	  $(SIGNOFF) sim review/crossings.toml $$bench --corner $$corner; done; done | tee runs/review/crossings.txt
+
+# contribution table of the worst noise code at ss_hot
+NOISE_RUN := build/signoff/brochop.sim.noise/spec/noise/ss_hot
+review-noise: all layout
+	@mkdir -p runs/review
+	(echo "$$ make review-noise (signoff sim noise --corner ss_hot, then measure.noise_table on its run)"; \
+	 $(SIGNOFF) sim $(CONFIG) noise --corner ss_hot && $(PYTHON) -m measure.noise_table $(NOISE_RUN)) | tee runs/review/noise.txt
 
 null: all
 	@mkdir -p runs/review

@@ -25,8 +25,8 @@ Xbias ibias vcm ib_amp ib_dac ib_gm ib_int ib_skp ib_skn vdd vss bias
 
 Xch1 bridge_p bridge_n c1_p c1_n vdd vss vss vdd vss vdd vdd vss chopper
 Xfeedback c1_p c1_n x_p x_n out_p out_n vss feedback
-Xamp in_p in_n out_p out_n sense_p sense_n fold_p fold_n vcm ib_amp vdd vss amp
-Xdac vss vss vss vss vdd fold_p fold_n ib_dac vdd vss dac
+Xamp in_p in_n out_p out_n sense_p sense_n fold_p fold_n sink_ref vcm ib_amp vdd vss amp
+Xdac vss vss vss vss vdd fold_p fold_n sink_ref ib_dac vdd vss dac
 Xgm gm_p gm_n fold_n fold_p gm_en vcm ib_gm vdd vss gm
 
 Xch2 out_p out_n ch2_p ch2_n vdd vss vss vdd vss vdd vdd vss chopper
@@ -135,7 +135,7 @@ Lota_p ota_xp ota_gp {lbreak}
 Lota_n ota_xn ota_gn {lbreak}
 Cota_p inj_p ota_gp {cbreak}
 Cota_n inj_n ota_gn {cbreak}
-Xota_replica ota_xp ota_xn ota_rop ota_ron ota_rop ota_ron ota_rfp ota_rfn ota_vcm ib_ota_r vdd 0 amp
+Xota_replica ota_xp ota_xn ota_rop ota_ron ota_rop ota_ron ota_rfp ota_rfn ota_rsink ota_vcm ib_ota_r vdd 0 amp
 
 * OTA common-mode loop, sense branch: broken at the sense inputs, amp inputs held
 * The output common mode also returns through Rf to the input pair, and the pair's tail turns
@@ -148,7 +148,7 @@ Lcm_xp cm_xp cm_hp {lbreak}
 Lcm_xn cm_xn cm_hn {lbreak}
 Ccm_xp 0 cm_hp {cbreak}
 Ccm_xn 0 cm_hn {cbreak}
-Xcm_replica cm_xp cm_xn cm_rop cm_ron cm_rop cm_ron cm_rfp cm_rfn cm_vcm ib_cm_r vdd 0 amp
+Xcm_replica cm_xp cm_xn cm_rop cm_ron cm_rop cm_ron cm_rfp cm_rfn cm_rsink cm_vcm ib_cm_r vdd 0 amp
 Lcm_p cm_op cm_sp {lbreak}
 Lcm_n cm_on cm_sn {lbreak}
 Ccm_p inj_cm cm_sp {cbreak}
@@ -160,7 +160,7 @@ Lcmx_xp cmx_xp cmx_gp {lbreak}
 Lcmx_xn cmx_xn cmx_gn {lbreak}
 Ccmx_xp inj_cm cmx_gp {cbreak}
 Ccmx_xn inj_cm cmx_gn {cbreak}
-Xcmx_replica cmx_xp cmx_xn cmx_rop cmx_ron cmx_rop cmx_ron cmx_rfp cmx_rfn cmx_vcm ib_cmx_r vdd 0 amp
+Xcmx_replica cmx_xp cmx_xn cmx_rop cmx_ron cmx_rop cmx_ron cmx_rfp cmx_rfn cmx_rsink cmx_vcm ib_cmx_r vdd 0 amp
 Lcmx_p cmx_op cmx_sp {lbreak}
 Lcmx_n cmx_on cmx_sn {lbreak}
 Ccmx_p 0 cmx_sp {cbreak}

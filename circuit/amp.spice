@@ -1,6 +1,6 @@
 * amp: folded-cascode OTA with class-A Miller output stage and CMFB
 
-.subckt amp in_p in_n out_p out_n sense_p sense_n fold_p fold_n vcm ib vdd vss
+.subckt amp in_p in_n out_p out_n sense_p sense_n fold_p fold_n sink_ref vcm ib vdd vss
 
 * bias from ib
 Xpb ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -11,8 +11,10 @@ Xnr bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.5
 Xpc bias_cn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xnc bias_cn bias_cn fold_ref vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98
 * replica of the nfet cascode at its current density
-Xnf fold_ref fold_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* sets the folding nodes near 0.52 V at tt, 0.58 V at ss_cold
+Xnf fold_ref fold_ref lift vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrlift lift vss vss sky130_fd_pr__res_high_po w=0.35 l=78
+* 79 kohm lifts the folding nodes by 0.16 V, to about 0.68 V at tt, so the degenerated sinks
+* keep their headroom. Poly here tracks the poly under the sinks.
 Xnt bias_top bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xptd bias_top bias_top vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * reference of the top loads, strong inversion, doubled with them so they keep 9 uA
@@ -27,19 +29,37 @@ Xnq bias_t bias_t vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32
 * input pair
 Xpt tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=24
 * 48 uA, keeps saturated with 0.27 V at ss_cold and 1.71 V
-Xp1p fold_p in_p tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58
-* gm1 about 0.41 mS at 24 uA; 120 um2 gives 1.0 mV Vth sigma; short L keeps Vsg low for the tail
-Xp1n fold_n in_n tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58
+Xp1p fold_p in_p tail tail sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 ad=139.2 as=139.2 pd=960.58 ps=960.58
+* gm1 about 0.42 mS at 24 uA, deep in weak inversion. 240 um2 halves the flicker noise at 32 kHz
+* and gives 0.7 mV Vth sigma; short L keeps Vsg low for the tail.
+Xp1n fold_n in_n tail tail sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 ad=139.2 as=139.2 pd=960.58 ps=960.58
+
+* folding sink reference
+* The dac sinks a copy of two unit currents from sink_ref, so the fixed sinks give up 15.5 units,
+* the dac's mean share of each folding node. Their sum then holds at every corner, and so does the
+* current left to the CMFB sinks.
+Xps sink_ref ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.8 l=2 ad=7.772 as=7.772 pd=54.18 ps=54.18
+* 3.35 uA, for 26 uA a sink before the dac copy comes out
+Xnsr sink_ref sink_ref sink_deg vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrsr sink_deg vss vss sky130_fd_pr__res_high_po w=1.41 l=335
+* 7.75 times the sinks' degeneration, as the sinks are 7.75 times its width
 
 * folding sinks
-Xnsp fold_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=38 l=4 ad=11.02 as=11.02 pd=76.58 ps=76.58
-* 22 uA fixed. The dac and gm take about 5 uA more from each node and the CMFB sinks the rest.
-Xnsn fold_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=38 l=4 ad=11.02 as=11.02 pd=76.58 ps=76.58
-Xnkp fold_p cm_ctl vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* CMFB sink, 6 uA at tt and 3 uA at ss_cold. The tail falls to 45 uA at ss_cold, so the fixed
-* sinks were cut by 2 uA to keep a mismatch draw there from asking these for less than nothing.
-* They run in triode at the hot corners, with cm_ctl up to 1.38 V.
-Xnkn fold_n cm_ctl vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnsp fold_p sink_ref deg_p vss sky130_fd_pr__nfet_01v8 w=31 l=4 ad=8.99 as=8.99 pd=62.58 ps=62.58
+* about 22 uA at tt, beside the dac's mean share of 4 uA
+Xnsn fold_n sink_ref deg_n vss sky130_fd_pr__nfet_01v8 w=31 l=4 ad=8.99 as=8.99 pd=62.58 ps=62.58
+Xrdp deg_p vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+* 10 kohm against 1/gm near 3 kohm: the sinks' noise current falls to about that of the resistor
+Xrdn deg_n vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+
+* CMFB sinks
+* 4 to 6 uA at every corner. Degenerated to the old transconductance, so the CMFB loop keeps its
+* crossover, with a Vdsat near 0.12 V instead of 0.5 V.
+Xnkp fold_p cm_ctl cm_deg_p vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnkn fold_n cm_ctl cm_deg_n vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xrkp cm_deg_p vss vss sky130_fd_pr__res_high_po w=0.35 l=33
+* 33 kohm
+Xrkn cm_deg_n vss vss sky130_fd_pr__res_high_po w=0.35 l=33
 
 * cascodes and top loads
 Xncp mid_p bias_cn fold_p vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -1,13 +1,13 @@
 * dac: 5-bit current-steering offset trim at the OTA folding nodes
 
-.subckt dac d0 d1 d2 d3 d4 fold_p fold_n ib vdd vss
+.subckt dac d0 d1 d2 d3 d4 fold_p fold_n copy ib vdd vss
 
 * bias from ib
 Xpb ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * same unit as the OTA tail, so the replica tail follows it over temperature
 
 * reference step
-* A supply divider sets 25 mV across Xrs, centred on vdd/2. The step is a resistor ratio, so
+* A supply divider sets 26 mV across Xrs, centred on vdd/2. The step is a resistor ratio, so
 * poly corners cancel and the span only follows the supply (+/-5%).
 Xru1 vdd upper1 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
 Xru2 upper1 upper2 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
@@ -18,7 +18,7 @@ Xru6 upper5 upper6 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
 Xru7 upper6 upper7 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
 Xru8 upper7 upper8 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
 Xru9 upper8 ref_hi vss sky130_fd_pr__res_high_po w=0.35 l=98.5
-Xrs ref_hi ref_lo vss sky130_fd_pr__res_high_po w=0.35 l=25
+Xrs ref_hi ref_lo vss sky130_fd_pr__res_high_po w=0.35 l=26
 Xrl1 ref_lo lower1 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
 Xrl2 lower1 lower2 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
 Xrl3 lower2 lower3 vss sky130_fd_pr__res_high_po w=0.35 l=98.5
@@ -35,9 +35,9 @@ Xrl9 lower8 vss vss sky130_fd_pr__res_high_po w=0.35 l=98.5
 * scales with gm1 and the span stays near 31 Iu / gm1 = 20.5 mV from -40 C to 85 C.
 Xpt rep_tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 2 uA tail, with its node near the OTA tail level since the gates sit at vdd/2
-Xpra unit_ref ref_lo rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
-* W/L 20 at 1 uA matches the OTA pair's 480 at 24 uA; 1280 um2 keeps the step error near 2%
-Xprb rep_b ref_hi rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
+Xpra unit_ref ref_lo rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=320 l=8 ad=92.8 as=92.8 pd=640.58 ps=640.58
+* W/L 40 at 1 uA matches the OTA pair's 960 at 24 uA; 2560 um2 keeps the step error under 2%
+Xprb rep_b ref_hi rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=320 l=8 ad=92.8 as=92.8 pd=640.58 ps=640.58
 
 * difference of the replica currents
 Xnb rep_b rep_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -111,6 +111,11 @@ Xu4_12 bit4 unit_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd
 Xu4_13 bit4 unit_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu4_14 bit4 unit_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xu4_15 bit4 unit_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* copy for the amp's sink reference
+* Two units: the dac's mean share of one folding node (15.5 units) over the amp's ratio of 7.75.
+Xc0 copy unit_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc1 copy unit_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * steering switches
 Xsp0 fold_p d0 bit0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -19,8 +19,8 @@ Xb_d4 d4 code4 code4_unused vdd vss buffer
 * chopped amplifier
 Xch1 inp inn c1_p c1_n ph1 ph1_b ph2 ph2_b short short_b vdd vss chopper
 Xfeedback c1_p c1_n x_p x_n amp_p amp_n vss feedback
-Xamp x_p x_n amp_p amp_n amp_p amp_n fold_p fold_n vcm ib_amp vdd vss amp
-Xdac code0 code1 code2 code3 code4 fold_p fold_n ib_dac vdd vss dac
+Xamp x_p x_n amp_p amp_n amp_p amp_n fold_p fold_n sink_ref vcm ib_amp vdd vss amp
+Xdac code0 code1 code2 code3 code4 fold_p fold_n sink_ref ib_dac vdd vss dac
 Xch2 amp_p amp_n ch2_p ch2_n ph1 ph1_b ph2 ph2_b vss vdd vdd vss chopper
 
 * output filters

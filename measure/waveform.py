@@ -80,8 +80,8 @@ def to_db(ratio):
     return 20 * math.log10(ratio)
 
 
-def crossing(x, y):
-    """The x where y crosses zero, by linear interpolation. Exactly one crossing must exist."""
+def crossing_point(x, y):
+    """Index i and fraction f of the one place where y crosses zero, between points i and i + 1."""
     x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
     if x.shape != y.shape or len(x) < 2:
         raise MeasureError("a null search needs two equal vectors of two points or more")
@@ -93,9 +93,22 @@ def crossing(x, y):
     if len(changes) + len(zeros) > 1:
         raise MeasureError("the output crosses zero more than once")
     if len(zeros):
-        return float(x[zeros[0]])
-    index = changes[0]
-    return float(x[index] - y[index] * (x[index + 1] - x[index]) / (y[index + 1] - y[index]))
+        index = min(int(zeros[0]), len(x) - 2)
+        return index, float(zeros[0] - index)
+    index = int(changes[0])
+    return index, float(y[index] / (y[index] - y[index + 1]))
+
+
+def at_point(values, point):
+    """values interpolated at a point from crossing_point."""
+    index, fraction = point
+    values = np.asarray(values, dtype=float)
+    return float(values[index] + fraction * (values[index + 1] - values[index]))
+
+
+def crossing(x, y):
+    """The x where y crosses zero, by linear interpolation. Exactly one crossing must exist."""
+    return at_point(x, crossing_point(x, y))
 
 
 def environment_folder():

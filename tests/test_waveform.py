@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.waveform import MeasureError, crossing, fourier_amplitude, read_table, step_gain, to_db, window_mean
+from measure.waveform import MeasureError, at_point, crossing, crossing_point, fourier_amplitude, read_table, step_gain, to_db, window_mean
 
 CASES = Path(__file__).parent / "cases"
 
@@ -80,3 +80,12 @@ def test_to_db():
     assert to_db(100) == pytest.approx(40)
     with pytest.raises(MeasureError):
         to_db(-100)
+
+
+def test_crossing_point_and_value_at_it():
+    x = np.array([0.0, 1.0, 2.0, 3.0])
+    y = np.array([-2.0, -1.0, 3.0, 4.0])
+    point = crossing_point(x, y)
+    assert point == (1, pytest.approx(0.25))
+    assert at_point([10.0, 20.0, 40.0, 80.0], point) == pytest.approx(25.0)
+    assert crossing_point(x, -y) == point
