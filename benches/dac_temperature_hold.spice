@@ -14,8 +14,11 @@ brochop code held at the other temperature extreme, same offset, RRL from a rese
 
 .control
 set num_threads=1
-let shifted = @m.xdut.xamp.xp1p.msky130_fd_pr__pfet_01v8_lvt[delvto] + 9m
+let natural = @m.xdut.xamp.xp1p.msky130_fd_pr__pfet_01v8_lvt[delvto]
+let shifted = natural + 9m
 alter @m.xdut.xamp.xp1p.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&shifted
+let delvto_shift_mv = (@m.xdut.xamp.xp1p.msky130_fd_pr__pfet_01v8_lvt[delvto] - natural) * 1e3
+print delvto_shift_mv
 run
 let ch2 = v(xdut.ch2_p) - v(xdut.ch2_n)
 set wr_singlescale

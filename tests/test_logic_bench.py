@@ -2,8 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from measure import logic_bench
+from measure import logic_bench, model
 from measure.logic_bench import BenchError
+from measure.waveform import MeasureError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -63,3 +64,50 @@ def test_no_folder_fails(monkeypatch, capsys):
     with pytest.raises(SystemExit):
         logic_bench.main([])
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().out
+
+
+def test_no_netlist_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(SystemExit):
+        logic_bench.main([])
+    assert "SIGNOFF_NETLIST is not set" in capsys.readouterr().out
+
+
+def test_folder_without_parameters_fails(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        logic_bench.main(["--folder", str(tmp_path)])
+    assert "needs both --folder and --params" in capsys.readouterr().out
+
+
+# parameters from the block simulations
+
+def fake_blocks(failing=None):
+    def block_parameters(run):
+        for deck in ("model_amp", "model_core_dc"):
+            if deck == failing:
+                raise MeasureError(f"{deck}.log reports 'Error'")
+            run.spice(deck)
+        return model.read_parameters(str(CASES / "model_params.txt"))
+
+    return block_parameters
+
+
+def test_parameters_name_their_simulations(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.Run, "spice", lambda run, deck: "")
+    monkeypatch.setattr(model, "block_parameters", fake_blocks())
+    path, lines = logic_bench.make_parameters(tmp_path, "* header\n", "* cells\n", "tt")
+    assert model.read_parameters(str(path)) == model.read_parameters(str(CASES / "model_params.txt"))
+    assert "corner tt" in path.read_text().splitlines()[0]
+    assert lines[0].startswith(f"model parameters at tt from 2 block simulations in {tmp_path / 'blocks'}")
+    assert [line.split(",")[0].strip() for line in lines[1:]] == ["model_amp.sp", "model_core_dc.sp"]
+
+
+def test_failed_block_simulation_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.Run, "spice", lambda run, deck: "")
+    monkeypatch.setattr(model, "block_parameters", fake_blocks(failing="model_core_dc"))
+    with pytest.raises(BenchError, match="model_core_dc.log reports"):
+        logic_bench.make_parameters(tmp_path, "* header\n", "* cells\n", "tt")
+    assert not (tmp_path / "params.txt").exists()
