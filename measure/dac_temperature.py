@@ -38,7 +38,7 @@ MIN_MOVE = 3
 
 # ngspice goes on and exits 0 after most of these, a wrong alter path among them
 ERROR_LINE = re.compile(
-    r"\b(errors?|warnings?|fatal|abort(ed)?|cannot|can not|no such|invalid|not available|too small|singular|no convergence)\b",
+    r"\b(errors?|warnings?|fatal|abort(ed)?|failed|cannot|can not|could not|unable|no such|not found|invalid|not available|too small|singular|no convergence)\b",
     re.IGNORECASE,
 )
 

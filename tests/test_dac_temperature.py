@@ -76,7 +76,7 @@ def test_clean_log_gives_the_shift(tmp_path, monkeypatch):
     assert dac_temperature.applied_shift(log, "vth_shift_mv", "trim") == pytest.approx(9.0004)
 
 
-@pytest.mark.parametrize("line", ["Warning: timestep too small; time = 1e-4", "Instance: a.xdut.atrim   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.", "doAnalyses: TRAN:  Timestep too small"])
+@pytest.mark.parametrize("line", ["Warning: timestep too small; time = 1e-4", "Instance: a.xdut.atrim   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.", "doAnalyses: TRAN:  Timestep too small", "/work/build/trim_sar.vvp: Unable to open input file."])
 def test_any_error_or_warning_line_fails(line):
     with pytest.raises(MeasureError, match="line 2"):
         dac_temperature.check_log("Circuit: trim\n" + line + "\n", "trim.log")
