@@ -31,3 +31,12 @@ transient in the same deck can't restart the co-simulated logic ("This VVP simul
 run and can not be reused"), so the natural run is a short run of its own. The first trim deck with
 the read-back also failed its own log check: `linearize` warns on the scalars that `meas` leaves in
 the plot, so the threshold is now read after `linearize`.
+
+## Check
+
+With the trim deck's path changed from xp1p to xp1x in a scratch copy, the row stops on line 11 of
+trim.log ("Error: no such device or model name"). The same run read a shift of 0.00001 mV and
+trimmed to code 15 against a natural code of 15.58, so the shift and the code checks would each have
+failed it as well (runs/review/dac_temperature_alter_path.txt). In a copy without build/trim_sar.vvp
+the natural run stopped on the co-simulation's warnings, after "Unable to open input file", which
+the log check now matches too.
