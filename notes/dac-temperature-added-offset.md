@@ -23,7 +23,7 @@ within 0.1 mV. The hold deck prints the delvto that it reads back from the devic
 which is checked the same way. The natural code is the code 16 of the natural run moved by its
 amplifier output over the slope (volts a code) of the trim search, and the trimmed code must lie at
 least three codes from it. Both directions read 9.00001 mV, a natural code of 15.58 and a trimmed
-code of 21 at tt, and the row takes 7.1 instead of 6.6 run-minutes.
+code of 21 at tt, and the row takes 6.8 to 7.1 run-minutes instead of 6.6.
 
 Two cheaper ways did not work. An `alter` between `stop` and `resume` in one transient leaves the
 threshold unchanged, because BSIM4 takes delvto in at the start of an analysis only. A second
