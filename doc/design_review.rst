@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed by reading, before any circuit existed, and again later from the
 specification alone. The V rows come from a later reading of the first working readout, with
-short runs at ss_hot and at crossings outside the four locked corners. Each row is a case that breaks the plan as first written, the fix that the
+short runs at ss_hot and at crossings outside the four locked corners. The W rows come from a
+reading of the signed-off readout and its drawn core, re-run on cases that its own benches never
+ran. Each row is a case that breaks the plan as first written, the fix that the
 plan now carries, and the test or run that must show the fix. Results of those runs are kept in
 the review results (doc/review.md).
 
@@ -145,3 +147,102 @@ the review results (doc/review.md).
        start-up and trim decks keep trtol at 7 beside the co-simulated logic; ota_offset as
        transient ramps; faults aimed at stability, lvs and the logic bench
      - .ci/run prints its wall time and core count; the sum of run times is in the README
+   * - W1
+     - dac_temperature adds its 9 mV by ``alter`` on one device path. With a path that does not
+       match, ngspice prints "no such device" and exits 0, the trim lands on the natural code
+       and the row passes
+     - High
+     - The measure fails on any error line of its simulations; the trim and hold decks print
+       the threshold shift read back from the device, which must be 9 mV, and the trimmed code
+       must lie at least 3 codes from the natural code of a run without the shift
+     - tests/test_dac_temperature.py with a log that holds the alter error; a wrong path tried
+       once in a copy (runs/review/dac_temperature_alter_path.txt)
+   * - W2
+     - The logic bench ran the loop model on a committed parameter file, so after a circuit
+       change it checked the search around stale figures
+     - Medium
+     - The logic bench makes its parameters from the model bench's block decks at tt in its own
+       run and lists its cells; no row reads runs/model/
+     - logic_bench's log names the block simulations that made its parameters
+   * - W3
+     - The DAC's total current follows gm1 while the fixed folding sinks follow the bias, so the
+       CMFB share moved the wrong way at both temperature ends: at ss_hot a CMFB sink sat in
+       triode (vds 0.51 V against vdsat 0.66 V)
+     - High
+     - The DAC sinks a copy of two units from the reference of the fixed sinks, which are 7.75
+       times wider, so the fixed sinks give up the DAC's mean share at every corner. The CMFB
+       sinks are w = 6, l = 2 over 33 kohm, vdsat near 0.12 V with the old transconductance
+     - ota_offset prints the CMFB sinks' smallest vds - vdsat at the nulls of twenty samples,
+       held by the project row cmfb_headroom (50 mV or more) at every corner; make review-amp
+       runs the same at the five crossings
+   * - W4
+     - CH3's mirrored halves and the integrator's differential nets were mirrored in devices
+       but not in wiring: int_p to ix_p 49.0 fF against 10.4 fF for int_n to ix_n
+     - Medium
+     - layout/rrl_core.tcl wires both halves as mirror images about one axis
+     - pairwise extracted capacitances before and after (runs/review/rrl_core_pairs_before.txt
+       and rrl_core_pairs_after.txt); core_ripple at every corner
+   * - W5
+     - core_ripple had samples and no corners, so it ran at tt alone
+     - Medium
+     - The corrected lock names all four corners, copied into signoff/
+     - rrl_core's values hold four corners with two samples each
+   * - W6
+     - The gain and start-up benches stopped at +/-4 mV, so full scale was covered by no row
+     - Medium
+     - The gain bench steps the bridge over the whole +/-5 mV
+     - gain row at every corner
+   * - W7
+     - IBIAS was a DC source already on at t = 0, and no delay from the supply to EN was
+       stated, while the DAC's unit-bias filter settles in about 60 us
+     - Medium
+     - IBIAS ramps with the supply in the start-up stimulus; the datasheet states the minimum
+       delay from supply to EN
+     - a start-up run at tt with EN at that delay (runs/review/startup_en_delay.txt)
+   * - W8
+     - The stability bench's copies of the core's blocks carried none of the drawn nets' loads
+       (344 and 381 fF on the integrator outputs, 1.8 pF across Cint)
+     - Medium
+     - The loop copies carry the extracted loads of the drawn core
+     - stability rows with the loads, margins before and after at the four corners
+   * - W9
+     - The noise stretch goal was missed and not on the pending list
+     - Low
+     - A pending row while it is missed. The noise work met it (0.369 uVrms at ss_hot at the
+       worst code against 0.4), so the row is gone again
+     - noise_stretch printed by every run
+   * - W10
+     - The gain was read 1.5 ms after the step while the filters at the slow corners still moved
+       by about 0.5%, 0.04 to 0.17 dB above the CH2 gain
+     - Medium
+     - The gain bench reads the 10 Hz gain once the filters have settled well under 0.1%
+     - gain row at every corner, settled and unsettled readings recorded once
+       (runs/review/gain_settling.txt)
+   * - W11
+     - The plan's always-on copy of the CH1 switch in series with Rf (Ron tracking) was never
+       built
+     - Low
+     - None. Rs of the bridge weighs more than Ron, does not track either, and the gain holds
+       inside +/-0.5 dB without it (39.87 to 40.12 dB at the four corners)
+     - gain row at every corner
+   * - W12
+     - The planted amplifier fault was said to move the model's settling, but no run showed it
+     - Low
+     - The model bench run on the patched copy beside the unpatched one
+     - runs/review/model_fault.txt: amp_tau_s 149 ns unpatched, 15.9 ns patched
+   * - W13
+     - A plain .op of the whole readout at ss_cold falls back to a transient operating point
+       unless the stability bench's nodesets are used
+     - Low
+     - None in the circuit. No bench relies on a plain .op of the readout: the start-up bench
+       ramps the supply, the stability bench sets nodesets, and ota_offset starts each ramp
+       after a 50 us hold that leaves an unstable equilibrium of the operating point
+     - ota_offset at every corner; stability at every corner
+
+   * - W14
+     - The hand-over reset after the last decision is half a CLK period, not the whole period
+       that the plan's table shows
+     - Low
+     - None. The datasheet's trim procedure gives the half period, gm starts from an empty
+       integrator on the same edge, and the start-up rows hold
+     - startup rows at every corner with two seeds
