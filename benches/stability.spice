@@ -1,6 +1,7 @@
 brochop stability: one .ac run, each feedback loop broken in its own copy of the circuit
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include readout_blocks.spice
+.include stability_core_loads.spice
 
 .param vdd=1.8
 * Each loop is broken at a gate: a huge inductor keeps the DC path and the test signal enters
@@ -39,6 +40,8 @@ Xch3 ch2_p ch2_n ch3_p ch3_n vdd vss vss vdd vss vdd vdd vss chopper
 Xrc ch3_p ch3_n ix_p ix_n int_p int_n rst vcm vdd vss int_rc
 Xint ix_p ix_n int_p int_n int_p int_n vcm ib_int vdd vss integrator
 Xlatch int_p int_n vss latch_q vdd vss latch
+* the drawn core's wiring
+Xcore_loads ch2_p ch2_n ch3_p ch3_n ix_p ix_n int_p int_n fold_p fold_n vss rrl_core_loads
 
 * wire loads of the readout
 Cw_amp_p out_p vss 40f
@@ -73,6 +76,8 @@ Rdc_n x_n out_p 100meg
 Xint in_p in_n out_p out_n sense_p sense_n vcm ib_int vdd vss integrator
 Xlatch out_p out_n vss latch_q vdd vss latch
 Xgm out_p out_n vdd vdd vss vcm ib_gm vdd vss gm
+* the drawn core's wiring, with CH3's inputs and gm's outputs held
+Xcore_loads vss vss ch3_p ch3_n x_p x_n out_p out_n vdd vdd vss rrl_core_loads
 
 Cw_int_p out_p vss 20f
 Cw_int_n out_n vss 20f
