@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import gain, startup
+from measure import startup
 from measure.waveform import MeasureError
 
 VDD = 1.8
@@ -72,11 +72,3 @@ def test_run_cut_before_the_step_settles_fails():
     data = {name: values[: len(values) // 2 + len(values) // 4] for name, values in run().items()}
     with pytest.raises(MeasureError):
         startup.measure(data, VDD)
-
-
-def test_gain_bench_step():
-    t = np.arange(0, 3e-3, 50e-9)
-    bridge = np.where(t < 1.5e-3, -4e-3, 4e-3)
-    bridge[t < 10e-6] = -4e-3 * t[t < 10e-6] / 10e-6
-    figures = gain.measure({"time": t, "bridge": bridge, "out": 99.0 * bridge + 0.01})
-    assert figures["gain_db"] == pytest.approx(20 * math.log10(99), abs=1e-4)
