@@ -14,7 +14,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup all layout sim curves datasheet model-params model-records check test signoff review review-amp review-chopper review-sallen-key review-crossings review-noise null clean
+.PHONY: setup all layout layout-image sim curves datasheet model-params model-records check test signoff review review-amp review-chopper review-sallen-key review-crossings review-noise null clean
 
 all: build/trim_sar.vvp
 
@@ -37,6 +37,10 @@ build/rrl_core.gds: layout/rrl_core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/rrl_core.tcl </dev/null > build/rrl_core.magic.log 2>&1
 	@test -f $@ || { grep -i error build/rrl_core.magic.log; echo "layout/rrl_core.tcl wrote no GDS"; exit 1; }
+
+# view of the drawn core for the README
+layout-image: layout
+	$${PYTHON_EXE:-python3} flow/layout_image.py --gds build/rrl_core.gds --output doc/rrl_core_layout.png
 
 # start-up transient at typical, with its plot
 sim: setup all layout

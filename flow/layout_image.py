@@ -1,4 +1,4 @@
-"""Renders doc/trim_sar_layout.png from the routed GDS of a flow run."""
+"""Renders a layout view: doc/trim_sar_layout.png from the routed GDS of a flow run, or any GDS given."""
 
 import argparse
 import os
@@ -15,13 +15,15 @@ PIXELS = 700
 
 def main(argv=None):
     options = argparse.ArgumentParser(description=__doc__)
-    options.add_argument("work", type=Path, help="work folder of flow/run_flow.sh")
+    source = options.add_mutually_exclusive_group(required=True)
+    source.add_argument("work", type=Path, nargs="?", help="work folder of flow/run_flow.sh")
+    source.add_argument("--gds", type=Path, help="a GDS file, in place of a flow run's")
     options.add_argument("--output", type=Path, default=OUTPUT)
     args = options.parse_args(argv)
 
     if not os.environ.get("FLOW_HOME"):
         sys.exit("error: FLOW_HOME is not set")
-    gds = args.work / "results" / "6_final.gds"
+    gds = args.gds or args.work / "results" / "6_final.gds"
     layers = Path(os.environ["FLOW_HOME"]) / "platforms" / "sky130hd" / "sky130hd.lyp"
     for path in (gds, layers):
         if not path.is_file():
