@@ -47,6 +47,7 @@ offset is DC too. The bridge signal reaches the integrator chopped and averages 
 | Bridge arms | | 1 | | kohm |
 | Bridge input, differential | -5 | | 5 | mV |
 | Load on each output | | | 10 | pF |
+| Delay from VDD and IBIAS settled to EN rising | 10 | | | us |
 
 The figures below were simulated at these corners, with the resistors and capacitors of the kit at
 the extremes given beside each one:
@@ -61,6 +62,25 @@ RRL core or from the loop model. Noise is an estimate from `.noise` with the cho
 ngspice has no periodic noise analysis. The values come from {{values}}, left by `signoff run`.
 
 {{characteristics}}
+
+## Gain and the bridge
+
+The gain is set by resistor ratios, Rf over Rin plus the bridge's own source resistance and the
+CH1 switch: G = Rf / (Rin + Rarm / 2 + Ron), with Rin = 3.0 kohm and Rf = 361.4 kohm at tt, Ron
+about 90 ohm and Rarm / 2 = 500 ohm for 1 kohm arms. Rf and Rin are the same poly and track, but
+the bridge arms are the sensor's and do not, so the gain follows the arm resistance. Each 100 ohm
+added to every arm takes 0.12 dB off the gain, and arms of 0.8 and 1.2 kohm give +0.24 and -0.24 dB
+against 1 kohm. The gain row is measured with 1 kohm arms. A sensor with other arms can be
+calibrated once, since the arms' own temperature coefficient is the only part that moves after that.
+
+## Start-up
+
+VDD and IBIAS must have reached their final values at least 10 us before EN rises. The first
+trial of the search starts about five CLK periods after EN, and the DAC's unit-bias filter, which
+settles from the supply ramp with a 60 us time constant, is then close enough that the codes come
+out the same as with EN raised 40 us later. A start-up run at tt with EN 2 us after the supply
+settled still trimmed to the same codes (runs/review/startup_en_delay.txt), so the 10 us figure
+has a margin of five.
 
 ## Trim procedure
 
@@ -90,8 +110,9 @@ the next rising edge of EN starts a new search.
 
 ## Records from the loop model
 
-The loop model (model/loop_model.sv) takes its parameters from block simulations at tt, made by the
-model bench (`make model-params`). It agrees with the transistors on the ripple suppression within
+The loop model (model/loop_model.sv) takes its parameters from block simulations at tt. The model
+bench and the logic bench each make them in their own run, and `make model-params` keeps a copy in
+runs/model/ for these records. It agrees with the transistors on the ripple suppression within
 the model_suppression row above. These records are too long for the transistors and come from the
 model alone (`make model-records`). The model's amplifier does not compress, so its linearity
 record shows the gain (the closed-loop gain less the chopped-settling loss) and not the circuit's
@@ -103,8 +124,8 @@ nonlinearity, which has no long record yet.
 
 ![Start-up at tt](startup_tt.png)
 
-Start-up at tt, mismatch seed 1: the trim search, the RRL taking over and the 4 mV bridge step 3 ms
-after EN. From `make sim` (`signoff sim signoff/brochop.toml startup --corner tt`), schematic with
+Start-up at tt, mismatch seed 1: VDD and IBIAS ramped together, the trim search, the RRL taking
+over and the 4 mV bridge step 3 ms after EN. From `make sim` (`signoff sim signoff/brochop.toml startup --corner tt`), schematic with
 the extracted rrl_core.
 
 ![Gain against frequency](gain_tt.png)
