@@ -25,6 +25,14 @@ the offset is also DC. The bridge signal reaches the integrator at 32 kHz and av
 enable, trim_sar shorts the input, holds gm off and runs a successive-approximation search on the
 DAC from the sign of the integrator, then hands over to the RRL.
 
+On a fresh machine with the tools below, two commands set up and run brochop. Each installs the
+Python packages that it needs and builds the trim logic and the drawn core first.
+
+| Command | What it does |
+|---|---|
+| `make sim` | the main job: the start-up transient at tt (trim, RRL, bridge step), with its plot in doc/startup_tt.png |
+| `make check` | the tests: pytest, then `signoff run` on every configuration in signoff/. .ci/run calls it |
+
 ## Results
 
 The figures come from one `.ci/run` on a clean clone of the circuits, benches and measures as
@@ -74,14 +82,17 @@ step.
 ![rrl_core layout](doc/rrl_core_layout.png)
 
 layout/rrl_core.tcl draws the core from the kit's device generators (`make layout`), in
-205,005 um2 (0.205 mm2). The Cint arrays (44 units of 30 x 30 um, interleaved in four columns inside a ring of
-34 dummy plates tied to vss) take the left side. The device rows on the right hold the integrator
-input pair as four units a side in an ABBA BAAB pattern with shorted dummies at the ends, CH3 with
-its two halves mirrored, and the two Rint strings interleaved side by side. The folding sources
-and CMFB sinks are drawn side by side and mirrored, not interleaved, because splitting them into
-half-width fingers moves the integrator's output common mode in the kit's models. LVS matches 163
-devices and 17 ports, and extraction adds 8,135 fF of wiring capacitance. The figure is a
-KLayout view of build/rrl_core.gds from `make layout`.
+257,917 um2 (0.258 mm2), about one vertical axis in devices and wiring alike. Every row holds
+mirrored pairs, and each routing channel is planned from the left half and mirrored, so a p net
+and its n twin get mirror-image tracks and spines. Twin nets that share a half cross over at the
+axis, and devices with no twin (bias, enable, CH3's gate drive) sit in rows of their own across it.
+The integrator input pair is four units a side in an ABBA BAAB pattern between shorted dummies.
+The Cint array reads dummy, A, B on the left and B, A, dummy on the right, and the two Rint strings
+interleave in a mirrored pattern. LVS matches 163 devices and 17 ports, and extraction adds
+10,018 fF of wiring capacitance. 390 of 393 twin couplings match within 10% or 1 fF
+(runs/review/rrl_core_pairs_after.txt, against 258 of 317 before in rrl_core_pairs_before.txt).
+The three left over come from CH3's two short switches, which both connect to in_p. The figure is
+a KLayout view of build/rrl_core.gds (`make layout-image`).
 
 ### Trim logic
 
@@ -142,14 +153,16 @@ signoff/pending holds no open item.
 
 | Command | What it does |
 |---|---|
+| `make setup` | checks that the tools are there and installs the Python packages (requirements.txt) |
 | `make layout` | draws rrl_core in Magic into build/rrl_core.gds |
-| `make sim` | builds the trim logic and runs the start-up transient at tt, writing doc/startup_tt.png |
+| `make layout-image` | the KLayout view of the drawn core, doc/rrl_core_layout.png |
+| `make sim` | builds the trim logic and the drawn core and runs the start-up transient at tt, writing doc/startup_tt.png |
 | `make check` | runs the pytest tests, then `signoff run` on every configuration in signoff/ |
 | `make curves` | gain against frequency at tt and input noise density at ss_hot, for the datasheet |
 | `make model-params` | the loop model's parameters at tt from the block simulations, into runs/model/params_tt.txt |
 | `make model-records` | linearity, trim over 221 offsets and a long spectrum on the loop model, into runs/model/, with their plots in doc/ |
 | `make datasheet` | writes doc/datasheet.md from doc/datasheet.in.md and the tables of the last `signoff run` |
-| `make review` | block benches for the review table (amp at every corner and crossing, chopper and opamp2 at ss_cold, every block at the crossings, the null run), recorded in runs/review/ |
+| `make review` | block benches for the review table (amp at every corner and crossing with the CMFB headroom of twenty samples at the crossings, chopper and opamp2 at ss_cold, every block at the crossings, the noise contribution table at ss_hot, the null run), recorded in runs/review/ |
 
 Tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (iverilog, vvp, ivlng), Magic, Netgen,
 KLayout, OpenROAD-flow-scripts under $FLOW_HOME with Yosys and OpenROAD, the SKY130 PDK under
@@ -164,15 +177,15 @@ reads. Python in measure/ takes the figures from the waveforms and has its own t
 
 | Bench | What it runs |
 |---|---|
-| startup | Supply ramp, EN at 50 us, trim through d_cosim with trim_sar in Icarus, RRL, balanced bridge to 3 ms after EN, then a 4 mV bridge step and 1.5 ms more. Offset is the mean CH2 output over the ten chopping periods ending 3 ms after EN, divided by the CH2 step gain of the same run. Ripple is the 32 kHz Fourier amplitude over the same periods. Also prints the trim code and the code that the OTA offset calls for |
-| gain | Choppers running, code 16, RRL on, bridge stepped from -4 to +4 mV |
-| ota_offset | Choppers held, transient ramps of the bridge input find the null for codes 0 and 31 |
+| startup | VDD, the bridge excitation and IBIAS ramped together over 10 us, EN at 50 us, trim through d_cosim with trim_sar in Icarus, RRL, balanced bridge to 3 ms after EN, then a 4 mV bridge step and 1.5 ms more. Offset is the mean CH2 output over the ten chopping periods ending 3 ms after EN, divided by the CH2 step gain of the same run. Ripple is the 32 kHz Fourier amplitude over the same periods. Also prints the trim code and the code that the OTA offset calls for |
+| gain | Choppers running, code 16, RRL on. The operating point is taken again with the bridge moved by the amplifier's own DC output over 100, so the filters start near their chopped level, then the bridge steps from -5 to +5 mV. The gain is the change of the four-period means before the step and 2.5 ms after it, and measure/gain.py fails unless the output can move less than 0.05% of the step from either reading |
+| ota_offset | Choppers held, transient ramps of the bridge input find the null for codes 0 and 31 after a 50 us hold. Also prints the smallest vds - vdsat of the CMFB sinks at the two nulls |
 | noise | .noise with the choppers held at codes 3, 16 and 28 (both ends of the window that the ota_offset row allows, and mid code), each with the input at that code's null; the worst code is the figure |
-| stability | One .ac run with every loop broken at a gate in its own copy of the circuit, all fed by the bias cell. measure/stability.py fails a loop that is not negative feedback at 1 mHz (printed as -180 deg), wraps the phase and takes the worst of all 0 dB crossings |
-| dac_temperature | Command: trims at -40 C with 9 mV added to the OTA input pair, holds the code at 85 C with the RRL restarted, and the reverse; the 32 kHz ripple at the CH2 output at the second temperature |
+| stability | One .ac run with every loop broken at a gate in its own copy of the circuit, all fed by the bias cell. The copies of the core's blocks carry the extracted loads of the drawn core (benches/stability_core_loads.spice, written by measure/core_loads.py). measure/stability.py fails a loop that is not negative feedback at 1 mHz (printed as -180 deg), wraps the phase and takes the worst of all 0 dB crossings |
+| dac_temperature | Command: trims at -40 C with 9 mV added to the OTA input pair, holds the code at 85 C with the RRL restarted, and the reverse; the 32 kHz ripple at the CH2 output at the second temperature. A short run without the added offset gives the natural code. The measure fails on any error line in the logs, unless both decks read back a 9 mV threshold shift from the device, and unless the trimmed code lies at least 3 codes from the natural one |
 | core_ripple | rrl_core alone, fed through CH2 from a DC level with clocks from clockgen, its folding outputs loaded as the OTA loads them. Two runs find the CH3 input amplitude that holds the integrator still; its 32 kHz component is the figure |
 | model | Command: block simulations give the loop model's parameters at the corner; the model and the transistors (extracted core) each run RRL off and on with the code forced to 17; the figure is the model's suppression less the transistors' |
-| logic_bench | Command: tb/trim_sar_tb.sv around the loop model in Icarus, 28 self-checking cases and the reset test |
+| logic_bench | Command: the loop model's parameters from the model bench's four block decks at tt, made in the run, then tb/trim_sar_tb.sv around the model in Icarus, 28 self-checking cases and the reset test |
 | logic_flow | Command: flow/run_flow.sh, the stock OpenROAD flow on trim_sar, then the slack of both corners and the router's violation count from its metrics |
 
 Planted faults, each a patch applied to a copy by signoff, whose first lines say it is a deliberate
@@ -193,7 +206,7 @@ periods and hands over to the RRL 20 CLK periods after the first edge following 
 
 The bench conditions follow the plan: the bridge has its own excitation source equal to the
 corner's supply, CLK and EN come through 1 kohm with 10 ns edges, IBIAS is a 2 uA source with
-100 Mohm beside it, each output carries 10 pF, and decks that measure offset or ripple run with
+100 Mohm beside it (ramped with the supply in the start-up bench), each output carries 10 pF, and decks that measure offset or ripple run with
 reltol = 1e-4. The start-up and gain decks use ngspice's KLU solver with a 200 ns step limit, which
 moved the start-up figures by less than 0.2 uV of offset and 0.03 mV of ripple against a 50 ns
 step. The null run (no mismatch, code 16, RRL on) reads 0.0116 uV at reltol = 1e-4 and 0.0149 uV at
