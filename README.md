@@ -37,9 +37,9 @@ Python packages that it needs and builds the trim logic and the drawn core first
 
 The figures come from one `.ci/run` on a clean clone of the circuits, benches and measures as
 committed, with an empty HOME, which ran the pytest tests and `signoff run` on both
-configurations. signoff/brochop.toml ended SIGNOFF PASS (21 of 21 rows met, 3 of 3 planted faults
-caught) and signoff/rrl_core.toml ended SIGNOFF PASS (DRC, LVS, extraction, core_ripple and its
-layout fault), in 26 min 32 s of wall time on 8 cores. In the readout every block is a transistor schematic except rrl_core, which is
+configurations. signoff/brochop.toml ended SIGNOFF PASS (22 of 22 rows met, 3 of 3 planted faults
+caught) and signoff/rrl_core.toml ended SIGNOFF PASS (DRC, LVS, extraction, core_ripple at four
+corners and its layout fault), in 29 min 17 s of wall time on 8 cores. In the readout every block is a transistor schematic except rrl_core, which is
 its extracted netlist (capacitance only), so every row whose bench holds the core (startup, gain,
 noise, dac_temperature, model) is judged on the extracted core. The stability bench keeps
 schematic copies of the core's blocks, because its loops are broken inside them. Corners are those
@@ -50,32 +50,34 @@ choppers held. doc/datasheet.md has the same figures with min, typical and max.
 
 | Row | Limit | Result | Where | Run, source |
 |---|---|---|---|---|
-| Gain at 10 Hz, bridge to filter output | 40 dB +/-0.5 dB | 39.91 (ff_cold) to 40.14 dB (ss_hot) | every corner | gain, schematic with extracted core |
-| Offset after trim, from the CH2 output | within 20 uV | +0.01 to +0.26 uV | every corner, two seeds | startup, schematic with extracted core |
-| 32 kHz ripple at the CH2 output | at most 5 mV | 0.21 to 0.56 mV | every corner, two seeds | startup, schematic with extracted core |
-| OTA offset, share of the DAC half-span | at most 80% | 0.38 to 13.5% | every corner, twenty seeds | ota_offset, schematic |
-| Noise, 1 to 200 Hz, input-referred | at most 0.6 uVrms | 0.537 uVrms, worst of codes 3, 16 and 28, estimate from .noise | ss_hot | noise, schematic with extracted core |
-| Supply current, bridge excluded | at most 400 uA | 209.8 to 214.5 uA | tt, two seeds | startup, schematic with extracted core |
-| Whole readout after trim, step gain | 40 dB +/-0.5 dB | 39.97 dB at tt; 39.91 to 40.08 dB over all corners | every corner, two seeds | startup, schematic with extracted core |
-| Phase margin: OTA, OTA CMFB | at least 45 deg | 66.5 to 72.5, 74.0 to 85.7 deg | every corner | stability, schematic |
-| Phase margin: integrator, integrator CMFB | at least 45 deg | 65.9 to 74.2, 92.2 to 98.0 deg | every corner | stability, schematic |
+| Gain at 10 Hz, bridge to filter output, -5 to +5 mV, settled | 40 dB +/-0.5 dB | 39.83 (ss_cold) to 39.99 dB (tt, ss_hot) | every corner | gain, schematic with extracted core |
+| Offset after trim, from the CH2 output | within 20 uV | +0.01 to +0.64 uV | every corner, two seeds | startup, schematic with extracted core |
+| 32 kHz ripple at the CH2 output | at most 5 mV | 0.21 to 0.65 mV | every corner, two seeds | startup, schematic with extracted core |
+| OTA offset, share of the DAC half-span | at most 80% | 0.52 to 16.4% | every corner, twenty seeds | ota_offset, schematic |
+| CMFB sink headroom, vds - vdsat at the nulls (project row) | at least 50 mV | 260 to 613 mV | every corner, twenty seeds | ota_offset, schematic |
+| Noise, 1 to 200 Hz, input-referred | at most 0.6 uVrms | 0.371 uVrms, worst of codes 3, 16 and 28, estimate from .noise | ss_hot | noise, schematic with extracted core |
+| Supply current, bridge excluded | at most 400 uA | 212.3 to 217.8 uA | tt, two seeds | startup, schematic with extracted core |
+| Whole readout after trim, step gain | 40 dB +/-0.5 dB | 39.96 dB at tt; 39.85 to 40.07 dB over all corners | every corner, two seeds | startup, schematic with extracted core |
+| Phase margin: OTA, OTA CMFB | at least 45 deg | 87.9 to 89.2, 83.1 to 90.0 deg | every corner | stability, schematic copies with the core's extracted loads |
+| Phase margin: integrator, integrator CMFB | at least 45 deg | 73.4 to 79.2, 98.8 to 101.2 deg | every corner | stability, schematic copies with the core's extracted loads |
 | Phase margin: RRL, Sallen-Key op-amp | at least 45 deg | 89.4 to 89.6, 58.3 to 73.0 deg | every corner | stability, schematic |
-| Model ripple suppression against transistors | within 3 dB | -0.23 dB (72.22 dB model, 72.44 dB transistors, code 17) | tt | model, loop model against schematic with extracted core |
-| Trim logic bench failures, unknown outputs after reset | 0, 0 | 0 of 28 cases, 0 | | logic_bench, Icarus around the loop model |
+| Model ripple suppression against transistors | within 3 dB | -0.21 dB | tt | model, loop model against schematic with extracted core |
+| Trim logic bench failures, unknown outputs after reset | 0, 0 | 0 of 28 cases, 0 | | logic_bench, Icarus around the loop model, parameters made in the run |
 | Trim logic setup and hold slack, route violations | no negative slack, 0 | 998.7 ns, 0.146 ns, 0 violations | slow and fast, 5% derate | logic_flow, stock OpenROAD flow on sky130hd |
-| Ripple with the code trimmed at one temperature extreme and held at the other (project row) | at most 5 mV | 0.039 mV (-40 to 85 C), 0.037 mV (85 to -40 C), code 21 both ways | tt | dac_temperature, schematic with extracted core |
-| Ripple floor of the drawn core | at most 5 mV | 0.26 to 0.32 mV | tt, two seeds (0.34 to 0.44 mV at ss_cold by `signoff sim`) | core_ripple, extracted core |
-| Core DRC, LVS, extraction | clean, match | no violation, 163 devices and 17 ports match | | rrl_core |
-| Noise, stretch | at most 0.4 uVrms | 0.537 uVrms, missed | ss_hot | noise, schematic with extracted core |
-| Offset, stretch | within 5 uV | +0.01 to +0.26 uV | every corner, two seeds | startup, schematic with extracted core |
-| Filter offset, input-referred (reported) | none | -14.4 to -3.0 uV | every corner, two seeds | startup, schematic with extracted core |
+| Ripple with the code trimmed at one temperature extreme and held at the other (project row) | at most 5 mV | 0.047 mV, code 21 both ways against a natural code of 15.6, 9 mV shift read back | tt | dac_temperature, schematic with extracted core |
+| Ripple floor of the drawn core | at most 5 mV | 0.18 to 0.33 mV | every corner, two seeds | core_ripple, extracted core |
+| Core DRC, LVS, extraction | clean, match | no violation, 163 devices and 17 ports match, 10,018 fF | | rrl_core |
+| Noise, stretch | at most 0.4 uVrms | 0.371 uVrms, met | ss_hot | noise, schematic with extracted core |
+| Offset, stretch | within 5 uV | +0.01 to +0.64 uV | every corner, two seeds | startup, schematic with extracted core |
+| Filter offset, input-referred (reported) | none | +20.1 to +48.8 uV | every corner, two seeds | startup, schematic with extracted core |
 
-signoff/pending holds no open item, and every row of the specification is built. The noise
-stretch goal (0.4 uVrms) is missed at 0.537 uVrms.
+signoff/pending holds one open item: the sum of run times of the last CI run, 157.9 run-minutes
+against 150 (see Run time). Every row of the specification is built and met, and so is the noise
+stretch goal (0.371 uVrms against 0.4; it was 0.537 before the noise work, runs/review/noise_before.txt
+and runs/review/noise.txt).
 
-In every start-up run the trim lands at most 1.02 codes from the code that the OTA offset calls
-for (13 to 15 against a fitted 13.66 to 15.12), and the RRL takes the rest, up to about one DAC
-step.
+In every start-up run the trim lands within about one code of the code that the OTA offset calls
+for, and the RRL takes the rest, up to about one DAC step.
 
 ### Drawn RRL core
 
@@ -221,13 +223,13 @@ a 1.2 ms tail read the step gain up to 0.1 dB high.
 
 .ci/run prints the sum of the run times under build/signoff (each run folder from its deck or
 command line to its last file, planted-fault runs included) beside its wall time and core count.
-The last CI run on 8 cores took 26 min 32 s of wall time and 129.6 run-minutes, against the 150
-that a 2-core machine can take in CI's two hours: startup 55.9, ota_offset 26.4, gain 15.8, noise
-9.9, dac_temperature 6.6, the three faults 6.0, stability 2.8, model 2.5, logic_flow 1.8 and
-core_ripple of rrl_core 1.9. Two CI runs of one earlier commit took 182.1 and 198.8, so the sum
-moves by about 10% with the machine's load. Most of the saving came from the start-up runs, which
-take about 7 minutes each instead of 12.7 since their decks keep trtol at 7. The co-simulated trim
-logic had made ngspice cut it to 1 (notes/startup-xspice-trtol.md).
+The last CI run on 8 cores took 29 min 17 s of wall time and 157.9 run-minutes in 118 runs,
+over the 150 asked, so it stands in signoff/pending: startup 80.6, gain 18.5, stability 12.1
+(faults included), dac_temperature 9.9, noise 9.4, core_ripple 9.4, ota_offset 7.0, logic_bench
+4.7, model 4.2 and logic_flow 2.2. The start-up runs took 7.7 to 12.7 minutes each under the full
+load, while the same tt run alone took 6.2 minutes, so most of the growth from the 129.6 of the
+run before is the machine's load on eight parallel runs, on top of the larger drawn core and
+amplifier. ota_offset fell from 26.4 to 7.0 minutes with the new amplifier.
 
 ## Repository
 
