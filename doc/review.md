@@ -21,14 +21,29 @@ R and S rows were last run on the transistor schematics; V rows name their runs,
 | R11 | .ci/run prints its wall time; start-up minutes in the README | The last whole run took 26 min 32 s on 8 cores; start-up runs take about 7 minutes each |
 | S1 | dac_temperature row: trim at one temperature extreme with 9 mV added to the OTA input pair, hold the code at the other | Code 21 in both directions; ripple 0.039 mV after -40 to 85 C and 0.037 mV after 85 to -40 C, against 5 mV (last CI run, tt) |
 | S2 | startup with the extracted rrl_core | The startup, gain, noise and dac_temperature rows simulate the extracted core (see V7) |
-| V1 | noise at codes 3, 16 and 28 at ss_hot, each at its own null (runs/review/noise.txt holds the contribution table) | 0.537, 0.518 and 0.537 uVrms at codes 3, 16 and 28 (0.90 and 1.06 uVrms at the end codes before the bias filter) |
+| V1 | noise at codes 3, 16 and 28 at ss_hot, each at its own null (runs/review/noise.txt holds the contribution table) | 0.371, 0.344 and 0.371 uVrms at codes 3, 16 and 28 on the present amplifier (0.537 before the noise work, 1.06 uVrms at code 0 before the bias filter) |
 | V2 | amp_tb at the four corners and five crossings (runs/review/amp.txt) | Met. Loop gain 56.3 dB (fs_hot) to 64.5 dB (ff_cold_high), loop margin 62.9 deg or more, CMFB margin 54.1 deg or more. The cascodes are regular-Vt pfets (w = 40, l = 1) under a regular diode (w = 1, l = 2.5), the top loads are twice as wide, and the folding sinks take 22 uA instead of 24 uA. That last change mends a latch found on the way: with the first sizes the CMFB sinks kept 0.5 to 0.7 uA at ss_cold, and in 4 of 20 samples cm_ctl fell to 0.1 V with both outputs at the supply. The two earlier resizings failed ota_offset at ff_cold only through the .dc sweep, which restarted each point with gmin stepping; the bench now ramps the input in a transient (notes/amp-cascode-headroom-hot.md) |
-| V3 | noise contribution table at ss_hot, worst code | Folding sinks 22.3, Rin and feedback 18.7, input pair 12.6, gm 10.0, DAC 8.3, CMFB sinks 6.3 nV/rtHz. Degenerating the sinks with 8 kohm gave 0.45 uVrms but a second operating point in ota_offset at tt seed 13, so it was withdrawn (notes/amp-folding-sink-noise.md). That operating point came from the old .dc sweep, which can land on unstable ones, and the degeneration has not been tried with the ramped bench. noise_stretch stays missed |
+| V3 | noise contribution table at ss_hot, worst code, before and after (runs/review/noise_before.txt, noise.txt) | Met. Degenerated folding sinks (10 kohm) and CMFB sinks (33 kohm), input pair w = 480, Rin 3.0 kohm: 36.9 down to 24.2 nV/rtHz, 0.537 down to 0.371 uVrms; noise_stretch met. The first try missed at 0.4006 uVrms (notes/noise-stretch-attempts.md). The second operating point once seen with degenerated sinks is an unstable equilibrium of the .dc restart, which the ramped bench leaves (notes/amp-folding-sink-noise.md). gm's mirrors (9.5 nV/rtHz) and the DAC units (8.2) are what is left toward 0.3 uVrms |
 | V4 | tests/test_stability.py (known two-pole margin, swapped sign, two crossings in both orders, no crossing, bad files); stability at every corner; the gm_outputs_crossed fault | Tests pass; margins at least 58.3 deg at every corner (CI run); the fault makes rrl_stability read -180 deg and is caught |
 | V5 | tests/test_startup.py: the same CH2 offset at gain 50 reads twice that at gain 100 | Passes; startup refers offset by its own CH2 step gain (39.91 to 39.99 dB in the CI run) |
 | V6 | every block bench at five crossings (runs/review/crossings.txt, runs/review/amp.txt) | Every block works at every crossing. gm 2.48 to 3.32 uS, integrator margin 67.0 to 73.5 deg and DC gain down to 74.7 dB at ff_hot, opamp2 margin 53.8 deg at fs_hot, Sallen-Key corner 779 to 1412 Hz. The integrator bench's slow-ramp measure finds nothing at ff_cold_high, as at ss_hot and ss_cold, so that one figure is missing there. The amplifier's misses are V2 |
 | V7 | rrl_core drawn and extracted; startup rows on the extracted core | signoff/rrl_core.toml ends SIGNOFF PASS (DRC clean, 163 devices and 17 ports match, core_ripple 0.26 to 0.32 mV); startup offset -0.21 to +0.18 uV and ripple 0.09 to 0.74 mV on the extracted core |
 | V8 | .ci/run prints its wall time, core count and the sum of run times | Met. The last CI run took 26 min 32 s on 8 cores and 129.6 run-minutes (150 asked), with the eight start-up runs at 55.9 of them. The start-up and trim decks keep trtol at 7 beside the co-simulated logic (it was 101.9 minutes for the start-up runs before), and ota_offset ramps its input in a transient instead of .dc sweeps |
+
+| W1 | tests/test_dac_temperature.py with a log that holds the alter error; a wrong path run once in a copy (runs/review/dac_temperature_alter_path.txt); dac_temperature row | The test fails the log, the wrong path failed the row. CI: code 21 both ways against a natural code of 15.6, 9.000 mV read back in both decks, 0.047 mV of ripple |
+| W2 | logic_bench's log names the four block simulations that made its parameters | CI: 0 of 28 cases failed; the planted logic fault still fails 26 of 28 |
+| W3 | cmfb_headroom row (ota_offset, twenty samples, every corner); make review-amp at the five crossings (runs/review/amp.txt) | 260 to 613 mV at the corners (CI), 225 to 615 mV at the crossings, against 50 mV; the CMFB sinks carry 4 to 6 uA at every corner |
+| W4 | runs/review/rrl_core_pairs_before.txt and rrl_core_pairs_after.txt; core_ripple at every corner | 390 of 393 twin couplings within 10% or 1 fF (258 of 317 before); int_p and int_n to vss 379 and 384 fF. The three left come from CH3's short switches, which both connect to in_p |
+| W5 | rrl_core values | core_ripple 0.18 to 0.33 mV at four corners, two samples each (CI) |
+| W6 | gain row | Bridge stepped -5 to +5 mV: 39.83 to 39.99 dB at every corner (CI) |
+| W7 | runs/review/startup_en_delay.txt | IBIAS ramps with the supply; EN 2, 10 and 20 us after the supply settled gives the same codes and figures as 40 us. The datasheet states 10 us |
+| W8 | stability with benches/stability_core_loads.spice (runs/review/stability_core_loads.txt) | Integrator margin 73.4 deg or more with the loads (65.9 before), integrator CMFB 98.8 deg or more; the other loops move by under 1 deg |
+| W9 | noise_stretch | Met at 0.371 uVrms, so no pending row is needed |
+| W10 | runs/review/gain_settling.txt | The reading 1.5 ms after the step differs from the settled one by -0.02 to +0.04 dB; the row now fails an output that can still move 0.05% of the step |
+| W11 | gain row | Ron tracking not built; the gain holds at 39.83 to 39.99 dB |
+| W12 | runs/review/model_fault.txt | amp_tau_s 149 ns unpatched, 15.9 ns with the Miller fault; suppression moves by 0.03 dB |
+| W13 | ota_offset and stability at every corner | No bench relies on a plain .op of the readout. signoff notes that ota_offset's operating point needs the transient fallback in some samples; the measure reads only the ramp after the 50 us hold |
+| W14 | startup rows | Half-period hand-over, as the datasheet says; rows met |
 
 ## Planted faults
 
