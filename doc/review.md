@@ -29,7 +29,6 @@ R and S rows were last run on the transistor schematics; V rows name their runs,
 | V6 | every block bench at five crossings (runs/review/crossings.txt, runs/review/amp.txt) | Every block works at every crossing. gm 2.48 to 3.32 uS, integrator margin 67.0 to 73.5 deg and DC gain down to 74.7 dB at ff_hot, opamp2 margin 53.8 deg at fs_hot, Sallen-Key corner 779 to 1412 Hz. The integrator bench's slow-ramp measure finds nothing at ff_cold_high, as at ss_hot and ss_cold, so that one figure is missing there. The amplifier's misses are V2 |
 | V7 | rrl_core drawn and extracted; startup rows on the extracted core | signoff/rrl_core.toml ends SIGNOFF PASS (DRC clean, 163 devices and 17 ports match, core_ripple 0.26 to 0.32 mV); startup offset -0.21 to +0.18 uV and ripple 0.09 to 0.74 mV on the extracted core |
 | V8 | .ci/run prints its wall time, core count and the sum of run times | Met. The last CI run took 26 min 32 s on 8 cores and 129.6 run-minutes (150 asked), with the eight start-up runs at 55.9 of them. The start-up and trim decks keep trtol at 7 beside the co-simulated logic (it was 101.9 minutes for the start-up runs before), and ota_offset ramps its input in a transient instead of .dc sweeps |
-
 | W1 | tests/test_dac_temperature.py with a log that holds the alter error; a wrong path run once in a copy (runs/review/dac_temperature_alter_path.txt); dac_temperature row | The test fails the log, the wrong path failed the row. CI: code 21 both ways against a natural code of 15.6, 9.000 mV read back in both decks, 0.047 mV of ripple |
 | W2 | logic_bench's log names the four block simulations that made its parameters | CI: 0 of 28 cases failed; the planted logic fault still fails 26 of 28 |
 | W3 | cmfb_headroom row (ota_offset, twenty samples, every corner); make review-amp at the five crossings (runs/review/amp.txt) | 260 to 613 mV at the corners (CI), 225 to 615 mV at the crossings, against 50 mV; the CMFB sinks carry 4 to 6 uA at every corner |
