@@ -70,8 +70,8 @@ CH1 switch: G = Rf / (Rin + Rarm / 2 + Ron), with Rin = 3.0 kohm and Rf = 361.4 
 about 90 ohm and Rarm / 2 = 500 ohm for 1 kohm arms. Rf and Rin are the same poly and track, but
 the bridge arms are the sensor's and do not, so the gain follows the arm resistance. Each 100 ohm
 added to every arm takes 0.12 dB off the gain, and arms of 0.8 and 1.2 kohm give +0.24 and -0.24 dB
-against 1 kohm. The gain row is measured with 1 kohm arms. A sensor with other arms can be
-calibrated once, since the arms' own temperature coefficient is the only part that moves after that.
+against 1 kohm. These figures are computed from the relation at tt, not simulated. The gain row is
+measured with 1 kohm arms.
 
 ## Start-up
 
