@@ -82,9 +82,13 @@ datasheet:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# At most four simulations at once: eight memory-bound ngspice runs on eight cores each took up to
+# twice their time alone (start-up 7.7 to 12.7 min against 6.2), which the run-time sum counts.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+
 signoff: all layout
 	@for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
-	  echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	  echo "== $(SIGNOFF) run -j $(JOBS) $$config"; $(SIGNOFF) run -j $(JOBS) $$config || exit 1; done
 
 check: test signoff
 
