@@ -82,9 +82,11 @@ datasheet:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# At most four simulations at once: eight memory-bound ngspice runs on eight cores each took up to
-# twice their time alone (start-up 7.7 to 12.7 min against 6.2), which the run-time sum counts.
-JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# At most two simulations at once, as on the two-core machine that the CI budget is set for. The
+# run-time sum counts each run's own time, and on this machine parallel runs slow each other down:
+# the tt start-up run took 6.2 min alone, 7.0 min beside one other run, 8.5 min among four and
+# up to 12.7 min among eight.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 2 ? n : 2 )))
 
 signoff: all layout
 	@for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \

@@ -28,7 +28,7 @@ Vd2 d2 0 0
 Vd1 d1 0 0
 Vd0 d0 0 0
 
-Xdut inp inn outp outn clk ibias short_in int_rst gm_en latch_clk d0 d1 d2 d3 d4 cmp vdd 0 readout
+Xdut inp inn outp outn clk ibias short_in int_rst gm_en latch_clk d0 d1 d2 d3 d4 cmp 0 0 vdd 0 readout
 Coutp outp 0 10p
 Coutn outn 0 10p
 

@@ -10,6 +10,10 @@ brochop held at code 16 with the input shorted, as before the trim search, with 
 .param step=0
 .include $ROOT/benches/startup_stimulus.spice
 
+* gain pins at 40 dB
+Vg1 g1 0 0
+Vg0 g0 0 0
+
 .save v(xdut.xreadout.amp_p) v(xdut.xreadout.amp_n) v(en) v(xdut.short_in) v(code4) v(code3) v(code2) v(code1) v(code0)
 .save @m.xdut.xreadout.xamp.xp1p.msky130_fd_pr__pfet_01v8_lvt[vth]
 .options klu

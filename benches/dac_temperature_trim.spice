@@ -11,6 +11,10 @@ brochop trim at one temperature extreme, with 9 mV more offset on the OTA input 
 .param step=0
 .include $ROOT/benches/startup_stimulus.spice
 
+* gain pins at 40 dB
+Vg1 g1 0 0
+Vg0 g0 0 0
+
 * Xp1p's threshold in the natural run and the time it was read
 .include natural.spice
 

@@ -32,7 +32,7 @@ Ebn bn bc bd 0 -0.5
 Rbp bp inp 500
 Rbn bn inn 500
 
-Xdut inp inn outp outn clk ibias short_in int_rst gm_en latch_clk d0 d1 d2 d3 d4 cmp vdd 0 readout
+Xdut inp inn outp outn clk ibias short_in int_rst gm_en latch_clk d0 d1 d2 d3 d4 cmp 0 0 vdd 0 readout
 Coutp outp 0 10p
 Coutn outn 0 10p
 

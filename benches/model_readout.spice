@@ -33,7 +33,7 @@ Vd2 d2 0 {code2 * vdd}
 Vd1 d1 0 {code1 * vdd}
 Vd0 d0 0 {code0 * vdd}
 
-Xdut inp inn outp outn clk ibias short_in int_rst gm_en latch_clk d0 d1 d2 d3 d4 cmp vdd 0 readout
+Xdut inp inn outp outn clk ibias short_in int_rst gm_en latch_clk d0 d1 d2 d3 d4 cmp 0 0 vdd 0 readout
 Coutp outp 0 10p
 Coutn outn 0 10p
 

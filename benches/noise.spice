@@ -1,4 +1,4 @@
-brochop noise: .noise with the choppers held, an estimate of the chopped readout's input noise
+brochop noise: .noise with the choppers held, an estimate of the chopped readout's input noise, at 40 dB and the gain steps
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include readout_blocks.spice
 
@@ -27,8 +27,11 @@ Vd3 d3 0 0
 Vd2 d2 0 0
 Vd1 d1 0 0
 Vd0 d0 0 0
+* gain pins; they apply only with gm_en high, as after the trim
+Vg1 g1 0 0
+Vg0 g0 0 0
 
-Xdut inp inn outp outn clk ibias short_in int_rst gm_en latch_clk d0 d1 d2 d3 d4 cmp vdd 0 readout
+Xdut inp inn outp outn clk ibias short_in int_rst gm_en latch_clk d0 d1 d2 d3 d4 cmp g1 g0 vdd 0 readout
 Coutp outp 0 10p
 Coutn outn 0 10p
 
@@ -67,6 +70,9 @@ set supply = "$&v(vdd)"
 * Each code runs at its own null, found by a sweep of the bridge input. The 2 mV steps keep the
 * run short, and the output stays linear for about 14 mV on either side of the null.
 set worst = 0
+set worst46 = 0
+set worst54 = 0
+set worst60 = 0
 foreach code 3 16 28
   let bits = $code
   foreach bit 4 3 2 1 0
@@ -121,6 +127,69 @@ foreach code 3 16 28
       set worst = "$&figure"
     end
   end
+
+  * The gain steps at the two end codes, where the DAC's share is largest: gm enabled, so the
+  * pins apply, with the integrator still in reset, at the null found at 40 dB. The filters'
+  * noise is divided by the extra gain.
+  if $code <> 16
+    alter Vgm dc = $supply
+    foreach setting 46 54 60
+      if $setting = 46
+        alter Vg1 dc = 0
+        alter Vg0 dc = $supply
+        set extra = 2
+      end
+      if $setting = 54
+        alter Vg1 dc = $supply
+        alter Vg0 dc = 0
+        set extra = 5
+      end
+      if $setting = 60
+        alter Vg1 dc = $supply
+        alter Vg0 dc = $supply
+        set extra = 10
+      end
+      op
+      let residual = v(xdut.amp_p) - v(xdut.amp_n)
+      if abs(residual) > 0.2
+        echo "error: code $code at $setting dB leaves $&residual V at the output"
+        set failed = 1
+      end
+      noise v(xdut.amp_p, xdut.amp_n) Vin lin 3 31k 33k 1
+      set spectrum = noise$spectrum_number
+      let frequency = {$spectrum}.frequency[1]
+      let density = {$spectrum}.inoise_spectrum[1]
+      let next = $spectrum_number + 2
+      set spectrum_number = "$&next"
+      if abs(frequency - 32k) > 1 | density <= 0
+        echo "error: no noise density at code $code, $setting dB"
+        set failed = 1
+      else
+        let figure = 1e6 * sqrt(density * density * 199 + ($filter / $extra) * ($filter / $extra))
+        let density_nv = density * 1e9
+        echo "density_nv_{$setting}_code$code = $&density_nv"
+        echo "noise_uvrms_{$setting}_code$code = $&figure"
+        if $setting = 46
+          if figure > $worst46
+            set worst46 = "$&figure"
+          end
+        end
+        if $setting = 54
+          if figure > $worst54
+            set worst54 = "$&figure"
+          end
+        end
+        if $setting = 60
+          if figure > $worst60
+            set worst60 = "$&figure"
+          end
+        end
+      end
+    end
+    alter Vgm dc = 0
+    alter Vg1 dc = 0
+    alter Vg0 dc = 0
+  end
 end
 
 * the worst code, printed only when every code was measured
@@ -128,6 +197,9 @@ let filter_uvrms = $filter * 1e6
 echo "filter_uvrms = $&filter_uvrms"
 if $?failed = 0
   echo "noise_uvrms = $worst"
+  echo "noise_46_uvrms = $worst46"
+  echo "noise_54_uvrms = $worst54"
+  echo "noise_60_uvrms = $worst60"
 end
 .endc
 .end

@@ -28,8 +28,8 @@ Xbias ibias vcm ib_amp ib_dac ib_gm ib_int ib_skp ib_skn vdd 0 bias
 
 * CH1 held in phase 1 with the input connected
 Xch1 inp inn c1_p c1_n vdd 0 0 vdd 0 vdd vdd 0 chopper
-Xfeedback c1_p c1_n x_p x_n amp_p amp_n 0 feedback
-Xamp x_p x_n amp_p amp_n amp_p amp_n fold_p fold_n sink_ref vcm ib_amp vdd 0 amp
+Xfeedback c1_p c1_n x_p x_n amp_p amp_n 0 vdd 0 vdd 0 vdd vdd 0 feedback
+Xamp x_p x_n amp_p amp_n amp_p amp_n fold_p fold_n sink_ref 0 vdd 0 vdd 0 vdd vcm ib_amp vdd 0 amp
 Vd4 d4 0 {code_high*vdd}
 Vd3 d3 0 {code_high*vdd}
 Vd2 d2 0 {code_high*vdd}

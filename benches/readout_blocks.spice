@@ -2,6 +2,7 @@
 .include ../circuit/bias.spice
 .include ../circuit/clockgen.spice
 .include ../circuit/buffer.spice
+.include ../circuit/gain_ctl.spice
 .include ../circuit/chopper.spice
 .include ../circuit/feedback.spice
 .include ../circuit/amp.spice
@@ -12,5 +13,6 @@
 .include ../circuit/integrator.spice
 .include ../circuit/gm.spice
 .include ../circuit/rrl_core.spice
+.include ../circuit/rrl_atten.spice
 .include ../circuit/latch.spice
 .include ../circuit/readout.spice

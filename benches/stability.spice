@@ -13,49 +13,7 @@ brochop stability: one .ac run, each feedback loop broken in its own copy of the
 .param lbreak=1e15
 .param cbreak=1n
 
-* amplifier with its loads, as in the readout, choppers held and trim code 16
-.subckt amp_loop in_p in_n x_p x_n out_p out_n sense_p sense_n int_p int_n gm_p gm_n rst gm_en vcm vdd vss
-Rarm1 vdd bridge_p 1k
-Rarm2 bridge_p vss 1k
-Rarm3 vdd bridge_n 1k
-Rarm4 bridge_n vss 1k
-
-Ibias vdd ibias 2u
-Rbias_leak ibias vss 100meg
-Xbias ibias vcm ib_amp ib_dac ib_gm ib_int ib_skp ib_skn vdd vss bias
-
-Xch1 bridge_p bridge_n c1_p c1_n vdd vss vss vdd vss vdd vdd vss chopper
-Xfeedback c1_p c1_n x_p x_n out_p out_n vss feedback
-Xamp in_p in_n out_p out_n sense_p sense_n fold_p fold_n sink_ref vcm ib_amp vdd vss amp
-Xdac vss vss vss vss vdd fold_p fold_n sink_ref ib_dac vdd vss dac
-Xgm gm_p gm_n fold_n fold_p gm_en vcm ib_gm vdd vss gm
-
-Xch2 out_p out_n ch2_p ch2_n vdd vss vss vdd vss vdd vdd vss chopper
-Xfilter_p ch2_p filter_p ib_skp vdd vss sallen_key
-Xfilter_n ch2_n filter_n ib_skn vdd vss sallen_key
-Cload_p filter_p vss 10p
-Cload_n filter_n vss 10p
-
-Xch3 ch2_p ch2_n ch3_p ch3_n vdd vss vss vdd vss vdd vdd vss chopper
-Xrc ch3_p ch3_n ix_p ix_n int_p int_n rst vcm vdd vss int_rc
-Xint ix_p ix_n int_p int_n int_p int_n vcm ib_int vdd vss integrator
-Xlatch int_p int_n vss latch_q vdd vss latch
-* the drawn core's wiring
-Xcore_loads ch2_p ch2_n ch3_p ch3_n ix_p ix_n int_p int_n fold_p fold_n vss rrl_core_loads
-
-* wire loads of the readout
-Cw_amp_p out_p vss 40f
-Cw_amp_n out_n vss 40f
-Cw_c1_p c1_p vss 10f
-Cw_c1_n c1_n vss 10f
-Cw_ch2_p ch2_p vss 50f
-Cw_ch2_n ch2_n vss 50f
-Cw_fold_p fold_p vss 20f
-Cw_fold_n fold_n vss 20f
-Cw_int_p int_p vss 20f
-Cw_int_n int_n vss 20f
-Cw_vcm vcm vss 60f
-.ends amp_loop
+.include stability_amp_loop.spice
 
 * integrator with int_rc, fed as CH3 feeds it, with the latch and gm (off) on its outputs
 * The 100 Mohm across each Cint only holds the operating point, with its pole far below the
@@ -140,7 +98,7 @@ Lota_p ota_xp ota_gp {lbreak}
 Lota_n ota_xn ota_gn {lbreak}
 Cota_p inj_p ota_gp {cbreak}
 Cota_n inj_n ota_gn {cbreak}
-Xota_replica ota_xp ota_xn ota_rop ota_ron ota_rop ota_ron ota_rfp ota_rfn ota_rsink ota_vcm ib_ota_r vdd 0 amp
+Xota_replica ota_xp ota_xn ota_rop ota_ron ota_rop ota_ron ota_rfp ota_rfn ota_rsink ota_vcm ib_ota_r vdd 0 amp_at
 
 * OTA common-mode loop, sense branch: broken at the sense inputs, amp inputs held
 * The output common mode also returns through Rf to the input pair, and the pair's tail turns
@@ -153,7 +111,7 @@ Lcm_xp cm_xp cm_hp {lbreak}
 Lcm_xn cm_xn cm_hn {lbreak}
 Ccm_xp 0 cm_hp {cbreak}
 Ccm_xn 0 cm_hn {cbreak}
-Xcm_replica cm_xp cm_xn cm_rop cm_ron cm_rop cm_ron cm_rfp cm_rfn cm_rsink cm_vcm ib_cm_r vdd 0 amp
+Xcm_replica cm_xp cm_xn cm_rop cm_ron cm_rop cm_ron cm_rfp cm_rfn cm_rsink cm_vcm ib_cm_r vdd 0 amp_at
 Lcm_p cm_op cm_sp {lbreak}
 Lcm_n cm_on cm_sn {lbreak}
 Ccm_p inj_cm cm_sp {cbreak}
@@ -165,7 +123,7 @@ Lcmx_xp cmx_xp cmx_gp {lbreak}
 Lcmx_xn cmx_xn cmx_gn {lbreak}
 Ccmx_xp inj_cm cmx_gp {cbreak}
 Ccmx_xn inj_cm cmx_gn {cbreak}
-Xcmx_replica cmx_xp cmx_xn cmx_rop cmx_ron cmx_rop cmx_ron cmx_rfp cmx_rfn cmx_rsink cmx_vcm ib_cmx_r vdd 0 amp
+Xcmx_replica cmx_xp cmx_xn cmx_rop cmx_ron cmx_rop cmx_ron cmx_rfp cmx_rfn cmx_rsink cmx_vcm ib_cmx_r vdd 0 amp_at
 Lcmx_p cmx_op cmx_sp {lbreak}
 Lcmx_n cmx_on cmx_sn {lbreak}
 Ccmx_p 0 cmx_sp {cbreak}

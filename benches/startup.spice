@@ -11,6 +11,10 @@ brochop start-up: trim at enable, RRL, balanced bridge to 3 ms after EN, then a 
 
 .include startup_stimulus.spice
 
+* gain pins at 40 dB
+Vg1 g1 0 0
+Vg0 g0 0 0
+
 .save v(xdut.xreadout.ch2_p) v(xdut.xreadout.ch2_n) v(xdut.xreadout.amp_p) v(xdut.xreadout.amp_n) v(outp) v(outn) v(en) v(inp) v(inn) v(exc) v(x)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.short_in) vdd#branch
 

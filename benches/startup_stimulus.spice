@@ -22,7 +22,8 @@ Ibias vdd_bias ibias pwl(0 0 {t_ramp} 2u)
 Vbias_src vdd_bias 0 pwl(0 0 {t_ramp} {vdd})
 Rbias_leak ibias 0 100meg
 
-Xdut vdd 0 inp inn outp outn clk en ibias done code4 code3 code2 code1 code0 brochop
+* the deck drives the gain pins g1 and g0
+Xdut vdd 0 inp inn outp outn clk en g1 g0 ibias done code4 code3 code2 code1 code0 brochop
 
 * loads
 Coutp outp 0 10p

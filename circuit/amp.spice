@@ -1,6 +1,6 @@
 * amp: folded-cascode OTA with class-A Miller output stage and CMFB
 
-.subckt amp in_p in_n out_p out_n sense_p sense_n fold_p fold_n sink_ref vcm ib vdd vss
+.subckt amp in_p in_n out_p out_n sense_p sense_n fold_p fold_n sink_ref cc_a cc_a_b cc_b cc_b_b cc_c cc_c_b vcm ib vdd vss
 
 * bias from ib
 Xpb ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -87,9 +87,40 @@ Xrzp2 zero1_p zero_p vss sky130_fd_pr__res_high_po w=1.41 l=85.49
 * 40 kohm moves the zero into the left half plane near the output pole
 Xrzn1 mid_n zero1_n vss sky130_fd_pr__res_high_po w=1.41 l=85.49
 Xrzn2 zero1_n zero_n vss sky130_fd_pr__res_high_po w=1.41 l=85.49
-Xccp zero_p out_p sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-* 0.6 pF, loop crossover near 0.87 MHz at beta = 1/100
-Xccn zero_n out_n sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+* 0.58 pF at 40 dB, loop crossover near 0.87 MHz at beta = 1/100. The differential Miller
+* capacitance follows the feedback factor, so the crossover, the closed-loop time constant and the
+* chopped settling loss stay those of 40 dB at every gain. The common-mode loop also closes through
+* these capacitors and needs the whole 0.58 pF at every gain (with a tenth it crosses near 10 MHz
+* with 11 deg), so no piece is ever taken out: a switched piece is turned across instead, from
+* this side's zero node to the other side's output. There it adds to the common-mode capacitance
+* and subtracts from the differential one. In half units of 29 fF, 11 always on the same side and
+* 9 switched: same side minus across gives 20, 10, 4 and 2 half units, 1, 1/2, 1/5 and 1/10.
+Xccp zero_p out_p sky130_fd_pr__cap_mim_m3_1 w=12.61 l=12.61
+* 11 half units, 0.32 pF
+Xccn zero_n out_n sky130_fd_pr__cap_mim_m3_1 w=12.61 l=12.61
+Xcap za_p out_p sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+* piece a, 1 half unit: same side unless 60 dB
+Xcan za_n out_n sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xcbp zb_p out_p sky130_fd_pr__cap_mim_m3_1 w=6.58 l=6.58
+* piece b, 3 half units: same side at 40 and 46 dB
+Xcbn zb_n out_n sky130_fd_pr__cap_mim_m3_1 w=6.58 l=6.58
+Xccp_c zc_p out_p sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* piece c, 5 half units: same side at 40 dB
+Xccn_c zc_n out_n sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* pfet switches at the zero nodes, which sit near 1.1 V at every corner: a 0.5 V overdrive, about
+* 2 kohm beside the 40 kohm of Rz. The same-side switch takes cc_x, the across one cc_x_b.
+Xsap za_p cc_a zero_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsan za_n cc_a zero_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xxap za_p cc_a_b zero_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xxan za_n cc_a_b zero_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsbp zb_p cc_b zero_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsbn zb_n cc_b zero_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xxbp zb_p cc_b_b zero_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xxbn zb_n cc_b_b zero_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xscp zc_p cc_c zero_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xscn zc_n cc_c zero_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xxcp zc_p cc_c_b zero_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xxcn zc_n cc_c_b zero_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CMFB sense pairs
 * At 1.71 V an nfet pair loses its low side and a pfet pair its high side before the outputs

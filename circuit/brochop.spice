@@ -1,7 +1,8 @@
 * brochop top level: the readout and its start-up trim logic
-.subckt brochop vdd vss inp inn outp outn clk en ibias done code4 code3 code2 code1 code0
+* G1, G0: gain 00 = 40 dB, 01 = 46 dB, 10 = 54 dB, 11 = 60 dB, static pins
+.subckt brochop vdd vss inp inn outp outn clk en g1 g0 ibias done code4 code3 code2 code1 code0
 
-Xreadout inp inn outp outn clk ibias short_in int_rst gm_en latch_clk d0 d1 d2 d3 d4 cmp vdd vss readout
+Xreadout inp inn outp outn clk ibias short_in int_rst gm_en latch_clk d0 d1 d2 d3 d4 cmp g1 g0 vdd vss readout
 
 * trim_sar, co-simulated in Icarus from build/trim_sar.vvp
 Ato_logic [clk en cmp] [clk_d en_d cmp_d] to_logic

@@ -1,5 +1,5 @@
 * brochop analog readout: every block, with the logic interface buffers
-.subckt readout inp inn outp outn clk ibias short_in int_rst gm_en latch_clk d0 d1 d2 d3 d4 cmp vdd vss
+.subckt readout inp inn outp outn clk ibias short_in int_rst gm_en latch_clk d0 d1 d2 d3 d4 cmp g1 g0 vdd vss
 
 * bias and clocks
 Xbias ibias vcm ib_amp ib_dac ib_gm ib_int ib_skp ib_skn vdd vss bias
@@ -15,11 +15,15 @@ Xb_d1 d1 code1 code1_unused vdd vss buffer
 Xb_d2 d2 code2 code2_unused vdd vss buffer
 Xb_d3 d3 code3 code3_unused vdd vss buffer
 Xb_d4 d4 code4 code4_unused vdd vss buffer
+* gain pins, static; the gain applies while the RRL runs, so the trim runs at 40 dB
+Xb_g1 g1 g1_i g1_unused vdd vss buffer
+Xb_g0 g0 g0_i g0_unused vdd vss buffer
+Xgain g1_i g0_i gm_on s40 s40_b s46 s46_b s54 s54_b s60 s60_b e1 e1_b vdd vss gain_ctl
 
 * chopped amplifier
 Xch1 inp inn c1_p c1_n ph1 ph1_b ph2 ph2_b short short_b vdd vss chopper
-Xfeedback c1_p c1_n x_p x_n amp_p amp_n vss feedback
-Xamp x_p x_n amp_p amp_n amp_p amp_n fold_p fold_n sink_ref vcm ib_amp vdd vss amp
+Xfeedback c1_p c1_n x_p x_n amp_p amp_n s46 s46_b s54 s54_b s60 s60_b vdd vss feedback
+Xamp x_p x_n amp_p amp_n amp_p amp_n fold_p fold_n sink_ref s60 s60_b e1 e1_b s40_b s40 vcm ib_amp vdd vss amp
 Xdac code0 code1 code2 code3 code4 fold_p fold_n sink_ref ib_dac vdd vss dac
 Xch2 amp_p amp_n ch2_p ch2_n ph1 ph1_b ph2 ph2_b vss vdd vdd vss chopper
 
@@ -28,7 +32,9 @@ Xfilter_p ch2_p outp ib_skp vdd vss sallen_key
 Xfilter_n ch2_n outn ib_skn vdd vss sallen_key
 
 * ripple-reduction loop
-Xrrl ch2_p ch2_n ph1 ph1_b ph2 ph2_b rst gm_on vcm ib_int ib_gm fold_p fold_n int_p int_n vdd vss rrl_core
+* the RRL core's input, divided at 54 and 60 dB
+Xatten ch2_p ch2_n rrl_p rrl_n e1 e1_b s54 s54_b s60 s60_b vdd vss rrl_atten
+Xrrl rrl_p rrl_n ph1 ph1_b ph2 ph2_b rst gm_on vcm ib_int ib_gm fold_p fold_n int_p int_n vdd vss rrl_core
 Xlatch int_p int_n lclk cmp vdd vss latch
 
 * estimated wire loads

@@ -157,6 +157,27 @@ def characteristics_table(lines, bench_of):
     return "\n".join(out)
 
 
+# gain pins: (G1 G0, nominal gain in dB, ratio, input range in mV, gain row, noise row)
+GAIN_SETTINGS = (("00", 40.0, 100, 5, "gain", "noise"), ("01", 46.02, 200, 2.5, "gain_46", "noise_46"),
+                 ("10", 53.98, 500, 1, "gain_54", "noise_54"), ("11", 60.0, 1000, 0.5, "gain_60", "noise_60"))
+
+
+def gain_settings_table(lines):
+    """One line a gain setting, from the gain and noise rows of the run."""
+    by_name = {row["name"]: figures for row, figures in lines}
+    out = ["| G1 G0 | Gain | Input range | Gain over the corners (dB) | Noise at ss_hot, worst code (uVrms) |",
+           "|---|---|---|---|---|"]
+    for pins, nominal, ratio, span, gain_row, noise_row in GAIN_SETTINGS:
+        for name in (gain_row, noise_row):
+            if name not in by_name:
+                raise DatasheetError(f"no row {name} for the gain settings table")
+        gain, noise = by_name[gain_row], by_name[noise_row]
+        gain_text = f"{gain['least']:.2f} to {gain['greatest']:.2f}" if gain else "not measured"
+        noise_text = f"{noise['greatest']:.3f}" if noise else "not measured"
+        out.append(f"| {pins} | {nominal:g} dB ({ratio}) | +/-{span:g} mV | {gain_text} | {noise_text} |")
+    return "\n".join(out)
+
+
 def pending_rows(path):
     try:
         with open(path) as handle:
@@ -235,7 +256,8 @@ def write(values_paths, template_path, out_path):
     bench_of = lambda row: row["figure"].split(".")[0]
     binding = [row for row in rows if not row.get("stretch")]
     stretch = [row for row in rows if row.get("stretch")]
-    table = characteristics_table(characteristics(binding + stretch, corners, values), bench_of)
+    lines = characteristics(binding + stretch, corners, values)
+    table = characteristics_table(lines, bench_of)
     corner_table = ["| Corner | Process | Supply (V) | Temperature (C) | Resistors, capacitors |", "|---|---|---|---|---|"]
     for corner in corners:
         corner_table.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | "
@@ -244,6 +266,7 @@ def write(values_paths, template_path, out_path):
     open_items = "\n".join(f"| {key} | {reason} |" for key, reason in pending) or "| none | |"
     template = read_text(template_path)
     for key, text in (("{{characteristics}}", table), ("{{corners}}", "\n".join(corner_table)),
+                      ("{{gain_settings}}", gain_settings_table(lines)),
                       ("{{open_items}}", "| Item | Reason |\n|---|---|\n" + open_items),
                       ("{{values}}", ", ".join(os.path.relpath(p, ROOT) for p in values_paths)),
                       ("{{model_records}}", model_records(os.path.join(ROOT, "runs", "model")))):

@@ -1,4 +1,10 @@
-"""Gain of the readout from the bridge step of the gain bench, read once the filters have settled."""
+"""Gain at 10 Hz, bridge to filter output, at each gain setting: the CH2 step over the bridge
+step, times the filters' own 10 Hz gain.
+
+The filters' gain does not depend on the setting, so the bench reads the chopped amplifier at
+the CH2 output, whole chopping periods on either side of the bridge step, and takes the filter
+pair's gain at 10 Hz from an .ac run of a separate pair in the same deck. The product is the
+gain from the bridge to the filter outputs, with no filter left to settle."""
 
 import argparse
 import os
@@ -9,10 +15,10 @@ import numpy as np
 from .waveform import MeasureError, environment_folder, read_table, report, to_db, window_mean
 
 PERIOD = 1 / 32e3
-WINDOW = 4  # chopping periods averaged on each side of the step
-SPAN = 8  # chopping periods looked at up to the end of each window
-TOLERANCE = 5e-4  # share of the output step
-FILTER_HZ = np.linspace(600, 1600, 11)  # Sallen-Key corners to allow for, with margin
+WINDOW = 4  # whole chopping periods averaged on each side of the step
+SETTLE = 2  # periods left out after the step, for the RRL's kick
+SETTINGS = (40, 46, 54, 60)
+TOLERANCE = 1e-3  # share of the CH2 step that the last two periods may still move
 
 
 def step_time(t, bridge):
@@ -24,75 +30,66 @@ def step_time(t, bridge):
     return float(t[edges[0] + 1])
 
 
-def residual(t, out, end):
-    """Window mean ending at `end`, and how far the output may still move from it."""
-    final = window_mean(t, out, end - WINDOW * PERIOD, end)
-    centres = end - PERIOD * (np.arange(SPAN) + 0.5)
-    means = np.array([window_mean(t, out, centre - PERIOD / 2, centre + PERIOD / 2) for centre in centres])
-    drift = np.max(np.abs(means - final))
-
-    # A filter caught at a turning point of its ringing holds still for a while, so a flat stretch
-    # alone does not show that it has settled. From the slope and curvature at the window we also
-    # work out the offset from its final value that a Butterworth second-order low-pass would need,
-    # y'' + sqrt(2) w y' + w^2 (y - final) = 0, for any corner in FILTER_HZ, and keep the larger.
-    fit = np.polyfit((centres - (end - WINDOW * PERIOD / 2)) / PERIOD, means, 3)
-    slope = np.polyval(np.polyder(fit, 1), 0) / PERIOD
-    curvature = np.polyval(np.polyder(fit, 2), 0) / PERIOD**2
-    omega = 2 * np.pi * FILTER_HZ
-    ringing = np.max(np.abs(curvature + np.sqrt(2) * omega * slope) / omega**2)
-    return max(drift, ringing), final
-
-
-def reading(data, after=None):
-    """Gain and settling of the step, with the second window ending `after` seconds past the step
-    or at the end of the record."""
-    missing = [name for name in ("time", "bridge", "out") if name not in data]
+def ch2_gain(data):
+    """CH2 step over bridge step, and how far the CH2 mean still moves after the step."""
+    missing = [name for name in ("time", "ch2", "bridge") if name not in data]
     if missing:
         raise MeasureError(f"the record has no {', '.join(missing)} column")
-    t, bridge, out = data["time"], data["bridge"], data["out"]
+    t, ch2, bridge = data["time"], data["ch2"], data["bridge"]
     step = step_time(t, bridge)
+    # both windows end a whole number of chopping periods apart, an eighth of a period before the
+    # step and as late after it as the record allows
     before_end = step - PERIOD / 8
-    after_end = t[-1] if after is None else step + after
-    if before_end - SPAN * PERIOD < t[0]:
-        raise MeasureError(f"the record holds {(step - t[0]) * 1e6:.0f} us before the step, and {SPAN} periods are needed")
-    if after_end - SPAN * PERIOD < step or after_end > t[-1]:
-        raise MeasureError(f"a window ending {(after_end - step) * 1e6:.0f} us after the step is not inside the record")
+    if before_end - WINDOW * PERIOD < t[0]:
+        raise MeasureError("the record holds too little before the step")
+    after_end = before_end + np.floor((t[-1] - before_end) / PERIOD + 1e-6) * PERIOD
+    if after_end - WINDOW * PERIOD < step + SETTLE * PERIOD:
+        raise MeasureError(f"the record holds {(t[-1] - step) * 1e6:.0f} us after the step, {WINDOW + SETTLE} periods needed")
     bridge_change = window_mean(t, bridge, after_end - WINDOW * PERIOD, after_end) - window_mean(t, bridge, before_end - WINDOW * PERIOD, before_end)
     if abs(bridge_change) < 1e-5:
         raise MeasureError("the bridge does not step between the two windows")
-    residual_before, out_before = residual(t, out, before_end)
-    residual_after, out_after = residual(t, out, after_end)
-    out_change = out_after - out_before
-    if out_change == 0:
-        raise MeasureError("the output does not move with the bridge")
-    return {
-        "gain_db": to_db(out_change / bridge_change),
-        "residual_before_pct": residual_before / abs(out_change) * 100,
-        "residual_after_pct": residual_after / abs(out_change) * 100,
-        "read_after_us": (after_end - step) * 1e6,
-    }
+    before = window_mean(t, ch2, before_end - WINDOW * PERIOD, before_end)
+    after = window_mean(t, ch2, after_end - WINDOW * PERIOD, after_end)
+    change = after - before
+    if change == 0:
+        raise MeasureError("CH2 does not move with the bridge")
+    last = [window_mean(t, ch2, after_end - (k + 1) * PERIOD, after_end - k * PERIOD) for k in range(2)]
+    drift = abs(last[0] - last[1]) / abs(change)
+    return change / bridge_change, drift
 
 
-def measure(data):
-    figures = reading(data)
-    for side in ("before", "after"):
-        if figures[f"residual_{side}_pct"] > TOLERANCE * 100:
-            raise MeasureError(
-                f"the output is still moving {side} the step: it may move {figures[f'residual_{side}_pct']:.3f}% "
-                f"of the step from its reading, {TOLERANCE * 100:g}% allowed"
-            )
+def filter_gain(path):
+    data = read_table(path)
+    if "frequency" not in data or "filter_gain" not in data:
+        raise MeasureError(f"{path} must hold frequency and filter_gain columns")
+    at = np.nonzero(np.abs(data["frequency"] - 10) < 1e-6)[0]
+    if len(at) != 1:
+        raise MeasureError(f"{path} must hold one row at 10 Hz")
+    value = float(data["filter_gain"][at[0]])
+    if not 0.9 < value < 1.1:
+        raise MeasureError(f"the filter pair's 10 Hz gain reads {value:g}, not near 1")
+    return value
+
+
+def measure(folder, settings=SETTINGS):
+    """Figures of a run folder: gain_db at 40 dB, gain_46_db and so on, each with its CH2 part."""
+    figures = {"filter_gain_db": to_db(filter_gain(os.path.join(folder, "gain_filter.dat")))}
+    for setting in settings:
+        gain, drift = ch2_gain(read_table(os.path.join(folder, f"gain_{setting}.dat")))
+        if drift > TOLERANCE:
+            raise MeasureError(f"at {setting} dB the CH2 mean still moves {drift * 100:.3f}% of the step a period, {TOLERANCE * 100:g}% allowed")
+        name = "" if setting == 40 else f"_{setting}"
+        figures[f"ch2_gain{name}_db"] = to_db(gain)
+        figures[f"gain{name}_db"] = to_db(gain) + figures["filter_gain_db"]
     return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table", nargs="?", help="gain.dat of a run (default: the run folder in SIGNOFF_DIR)")
-    parser.add_argument("--after", type=float, help="read this many seconds after the step, with no settling check")
+    parser.add_argument("folder", nargs="?", help="run folder (default: SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
     try:
-        path = arguments.table or os.path.join(environment_folder(), "gain.dat")
-        data = read_table(path)
-        report(measure(data) if arguments.after is None else reading(data, arguments.after))
+        report(measure(arguments.folder or environment_folder()))
     except MeasureError as error:
         print(f"error: gain measure: {error}")
         sys.exit(1)

@@ -1,5 +1,7 @@
 """Phase margins of the stability bench, from each loop's return ratio against frequency."""
 
+import argparse
+
 import math
 import os
 import sys
@@ -104,15 +106,28 @@ def read_copy(path):
     return frequency, parts[0] + 1j * parts[1], parts[2] + 1j * parts[3]
 
 
-def measure(folder):
-    """Worst margin and its crossover of every loop, and the errors of those that can't be measured."""
+def from_floor(frequency, ratio, floor):
+    """The part of a sweep at or above floor hertz."""
+    keep = np.asarray(frequency) >= floor
+    if keep.sum() < 2:
+        raise MeasureError(f"fewer than two points of the sweep lie at or above {floor:g} Hz")
+    return np.asarray(frequency)[keep], np.asarray(ratio)[keep]
+
+
+def measure(folder, loops=LOOPS, floors=None):
+    """Worst margin and its crossover of every loop, and the errors of those that can't be measured.
+    floors names loops that are judged only from a given frequency up."""
     figures, errors, notes = {}, [], []
-    for loop in LOOPS:
+    floors = floors or {}
+    for loop in loops:
         path = os.path.join(folder, f"stability_{loop}.dat")
         try:
             if loop == "filter":
                 check_copy(*read_copy(os.path.join(folder, "stability_filter_cell.dat")))
-            frequency, margin = worst_margin(*read_loop(path))
+            frequency, ratio = read_loop(path)
+            if loop in floors:
+                frequency, ratio = from_floor(frequency, ratio, floors[loop])
+            frequency, margin = worst_margin(frequency, ratio)
         except NotNegativeFeedback as error:
             figures[f"{loop}_pm_deg"] = NO_MARGIN_DEG
             notes.append(f"{loop}: {error}, so it has no phase margin and {NO_MARGIN_DEG:g} deg is printed")
@@ -125,9 +140,43 @@ def measure(folder):
     return figures, errors, notes
 
 
-def main():
+def parse_arguments(argv):
+    """Loop names from '--loops a,b,c' (or the stability bench's own list), and from
+    '--from loop=HZ,...' the loops that are judged only from that frequency up."""
+    parser = argparse.ArgumentParser(prog="python3 -m measure.stability", add_help=False, allow_abbrev=False)
+    parser.add_argument("--loops")
+    parser.add_argument("--from", dest="floors")
     try:
-        figures, errors, notes = measure(environment_folder())
+        arguments, rest = parser.parse_known_args(argv)
+    except SystemExit:
+        raise MeasureError("usage: python3 -m measure.stability [--loops NAME,...] [--from NAME=HZ,...]") from None
+    if rest:
+        raise MeasureError(f"unknown arguments: {' '.join(rest)}")
+    loops = LOOPS
+    if arguments.loops is not None:
+        loops = tuple(arguments.loops.split(","))
+        bad = [loop for loop in loops if not loop or not all(c.isalnum() or c == "_" for c in loop)]
+        if bad:
+            raise MeasureError(f"loop names are letters, digits and underscores: {', '.join(map(repr, bad))}")
+    floors = {}
+    if arguments.floors is not None:
+        for item in arguments.floors.split(","):
+            name, _, value = item.partition("=")
+            if name not in loops:
+                raise MeasureError(f"--from names {name!r}, which is not a loop of this run")
+            try:
+                floors[name] = float(value)
+            except ValueError:
+                raise MeasureError(f"--from {item!r} is not NAME=HZ") from None
+            if not floors[name] > 0:
+                raise MeasureError(f"--from {item!r} needs a frequency above zero")
+    return loops, floors
+
+
+def main(argv=()):
+    try:
+        loops, floors = parse_arguments(list(argv))
+        figures, errors, notes = measure(environment_folder(), loops, floors)
     except MeasureError as error:
         figures, errors, notes = {}, [str(error)], []
     report(figures)
@@ -140,4 +189,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -3,6 +3,10 @@
 // advances in fixed steps of a fraction of the clk period, which the model measures from clk, and
 // every parameter comes from the file named by +model_params. Residuals are referred to the OTA
 // input: a positive one raises the integrator output while it is released and reads cmp = 1.
+// The gain setting comes from +gain_db=40, 46, 54 or 60 (40 if none is given). As in the circuit,
+// it applies only while gm_en is high, so the trim runs at 40 dB, and the compensation follows the
+// gain, so amp_tau_s holds at every setting. At 54 and 60 dB the RRL core's input is divided by
+// the resistors of rrl_atten, so the RRL's unity-gain frequency grows less than the gain.
 `timescale 1ns / 1ps
 
 module loop_model (
@@ -56,6 +60,26 @@ module loop_model (
     else if (name == "filter_q") filter_q = value;
     else if (name == "steps_per_period") steps_per_period = value;
   endtask
+
+  // gain setting: the closed-loop gain is amp_gain times gain_ratio while the RRL runs, and the
+  // integrator takes rrl_share of the CH2 output: 400 kohm in series and a 462 or 140 kohm shunt
+  // (with Rint) at 54 and 60 dB
+  real gain_ratio = 1.0;
+  real rrl_share = 1.0;
+  initial begin : read_gain_setting
+    int gain_db;
+    if (!$value$plusargs("gain_db=%d", gain_db)) gain_db = 40;
+    if (gain_db == 40) gain_ratio = 1.0;
+    else if (gain_db == 46) gain_ratio = 2.0;
+    else if (gain_db == 54) begin
+      gain_ratio = 5.0;
+      rrl_share = 462.0 / 862.0;
+    end else if (gain_db == 60) begin
+      gain_ratio = 10.0;
+      rrl_share = 140.0 / 540.0;
+    end
+    else $fatal(1, "loop_model: +gain_db=%0d is not a setting; give 40, 46, 54 or 60", gain_db);
+  end
 
   // parameter file
   initial begin : read_parameters
@@ -126,7 +150,7 @@ module loop_model (
     // closed-loop amplifier, between CH1 and CH2
     // The integrator and the filters take the amplifier's mean over the step, so the settling
     // loss after each chopper edge comes out exactly even when the step is near amp_tau_s.
-    target = amp_gain * (residual_v(code) + (short_in ? 0.0 : chop * bridge_v) - gm_input_v());
+    target = amp_gain * (gm_en ? gain_ratio : 1.0) * (residual_v(code) + (short_in ? 0.0 : chop * bridge_v) - gm_input_v());
     decay = $exp(-dt / amp_tau_s);
     amp_mean = target + (amp_v - target) * amp_tau_s / dt * (1.0 - decay);
     amp_v = target + (amp_v - target) * decay;
@@ -136,7 +160,7 @@ module loop_model (
     // CH3 and the Miller integrator with finite DC gain and its own offset
     if (int_rst) int_v = 0.0;
     else begin
-      int_v += (chop * ch2_mean - int_offset_v - int_v / int_gain) * dt / (rint_ohm * cint_f);
+      int_v += (chop * ch2_mean * (gm_en ? rrl_share : 1.0) - int_offset_v - int_v / int_gain) * dt / (rint_ohm * cint_f);
       if (int_v > int_swing_v) int_v = int_swing_v;
       if (int_v < -int_swing_v) int_v = -int_swing_v;
     end

@@ -107,3 +107,18 @@ def test_source_names_the_extracted_core_and_the_model():
     assert datasheet.source_of({"schematic"}, "stability") == "schematic"
     assert datasheet.source_of({"schematic"}, "model") == "model against schematic with the extracted core"
     assert datasheet.source_of({"extracted"}, "core_ripple") == "extracted core"
+
+
+def test_gain_settings_table(tmp_path):
+    rows = []
+    lines = []
+    for _, nominal, _, _, gain_row, noise_row in datasheet.GAIN_SETTINGS:
+        rows += [{"name": gain_row, "figure": f"gain.{gain_row}_db", "unit": "dB"},
+                 {"name": noise_row, "figure": f"noise.{noise_row}_uvrms", "unit": "uVrms"}]
+        lines += [f"{gain_row},tt,{nominal + 0.01},dB,schematic", f"{gain_row},ss_cold,{nominal - 0.2},dB,schematic",
+                  f"{noise_row},ss_hot,0.35,uVrms,schematic"]
+    table = datasheet.gain_settings_table(datasheet.characteristics(rows, CORNERS, datasheet.read_values(values_file(tmp_path / "v.csv", lines))))
+    assert "| 11 | 60 dB (1000) | +/-0.5 mV | 59.80 to 60.01 | 0.350 |" in table
+    assert "| 00 | 40 dB (100) | +/-5 mV | 39.80 to 40.01 | 0.350 |" in table
+    with pytest.raises(datasheet.DatasheetError, match="no row gain_60"):
+        datasheet.gain_settings_table(datasheet.characteristics(rows[:-2], CORNERS, datasheet.read_values(values_file(tmp_path / "v.csv", lines))))

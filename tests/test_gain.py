@@ -5,118 +5,152 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import gain
-from measure.waveform import MeasureError, window_mean
+from measure import gain, gain_change
+from measure.waveform import MeasureError
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 1 / 32e3
-STEP_AT = 30 * PERIOD
-END = STEP_AT + 2.5e-3
+STEP_AT = 10 * PERIOD
+END = 18 * PERIOD
 
 
-def record(gain_value=99.0, start_tau=50e-6, step_tau=100e-6, offset=1.2e-3):
-    """A gain bench record: bridge from the operating point to -5 mV, then +5 mV at STEP_AT, and an
-    output that rings into gain_value times the bridge with the given time constants."""
-    t = np.arange(0, END + 1e-9, 200e-9)
-    bridge = np.where(t < STEP_AT, -5e-3, 5e-3)
-    bridge[t < 1e-6] = -4.4e-3
-    ring = 2 * math.pi * 550
-    out = gain_value * bridge + offset
-    out += 0.06 * np.exp(-t / start_tau) * np.cos(ring * t)
+def record(gain_value=99.0, half_range=5e-3, offset=60e-3, decay=80e-6, kick=0.0):
+    """A CH2 record of the gain bench: the bridge at -half_range, then +half_range at STEP_AT. CH2
+    holds the gain times the bridge, plus the amplifier's offset as a 32 kHz square wave that the
+    RRL takes down, and an optional kick after the step that dies within two periods."""
+    t = np.arange(0, END + 1e-9, 50e-9)
+    bridge = np.where(t < STEP_AT + 0.5e-6, -half_range, half_range)
+    square = np.sign(np.sin(2 * math.pi * 32e3 * t + 0.3))
+    ch2 = gain_value * bridge + offset * np.exp(-t / decay) * square
     after = t >= STEP_AT
-    out[after] -= gain_value * 10e-3 * np.exp(-(t[after] - STEP_AT) / step_tau) * np.cos(ring * (t[after] - STEP_AT))
-    # 32 kHz ripple, which whole-period windows must ignore
-    out += 2e-3 * np.sign(np.sin(2 * math.pi * 32e3 * t))
-    return {"time": t, "bridge": bridge, "out": out}
+    ch2[after] += kick * np.exp(-(t[after] - STEP_AT) / (0.3 * PERIOD))
+    return {"time": t, "bridge": bridge, "ch2": ch2}
 
 
-def test_gain_of_a_settled_record():
-    figures = gain.measure(record())
-    assert figures["gain_db"] == pytest.approx(20 * math.log10(99), abs=1e-4)
-    assert figures["residual_before_pct"] < 5e-3
-    assert figures["residual_after_pct"] < 5e-3
-    assert figures["read_after_us"] == pytest.approx(2500, abs=1)
+def write(folder, name, data):
+    names = list(data)
+    rows = np.column_stack([data[key] for key in names])
+    np.savetxt(folder / name, rows, header=" ".join(names), comments="")
 
 
-def test_half_the_gain_reads_6_db_lower():
-    figures = gain.measure(record(gain_value=49.5))
-    assert figures["gain_db"] == pytest.approx(20 * math.log10(49.5), abs=1e-4)
+def run_folder(tmp_path, gains=None, filter_value=0.9999):
+    gains = gains or {40: 99.0, 46: 199.0, 54: 498.0, 60: 995.0}
+    ranges = {40: 5e-3, 46: 2.5e-3, 54: 1e-3, 60: 0.5e-3}
+    for setting, value in gains.items():
+        write(tmp_path, f"gain_{setting}.dat", record(value, ranges[setting]))
+    write(tmp_path, "gain_filter.dat", {"frequency": np.array([10.0, 12.59]), "filter_gain": np.array([filter_value, filter_value])})
+    return tmp_path
 
 
-def test_inverted_output_fails():
+def test_ch2_gain_of_a_known_record():
+    # the decaying offset square wave moves the period means by about 0.02%
+    value, drift = gain.ch2_gain(record())
+    assert value == pytest.approx(99.0, rel=1e-3)
+    assert drift < 1e-3
+
+
+def test_every_setting_with_the_filter_gain(tmp_path):
+    figures = gain.measure(run_folder(tmp_path))
+    assert figures["filter_gain_db"] == pytest.approx(20 * math.log10(0.9999))
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(99.0 * 0.9999), abs=2e-3)
+    assert figures["gain_46_db"] == pytest.approx(20 * math.log10(199.0 * 0.9999), abs=2e-3)
+    assert figures["gain_60_db"] == pytest.approx(20 * math.log10(995.0 * 0.9999), abs=2e-3)
+    assert figures["ch2_gain_54_db"] == pytest.approx(20 * math.log10(498.0), abs=2e-3)
+
+
+def test_a_kick_that_dies_within_the_left_out_periods_does_not_move_the_reading():
+    assert gain.ch2_gain(record(kick=0.2))[0] == pytest.approx(gain.ch2_gain(record())[0], rel=1e-6)
+
+
+def test_ch2_still_moving_fails(tmp_path):
+    run_folder(tmp_path)
+    slow = record(offset=0.0)
+    t = slow["time"]
+    slow["ch2"] = slow["ch2"] + 0.05 * (t > STEP_AT) * (t - STEP_AT) / PERIOD
+    write(tmp_path, "gain_46.dat", slow)
+    with pytest.raises(MeasureError, match="at 46 dB the CH2 mean still moves"):
+        gain.measure(tmp_path)
+
+
+def test_inverted_ch2_fails():
     data = record()
-    data["out"] = -data["out"]
+    data["ch2"] = -data["ch2"]
+    value, _ = gain.ch2_gain(data)
     with pytest.raises(MeasureError, match="no value in dB"):
-        gain.measure(data)
-
-
-def test_output_still_ringing_after_the_step_fails():
-    with pytest.raises(MeasureError, match="still moving after the step"):
-        gain.measure(record(step_tau=400e-6))
-
-
-def test_output_still_settling_from_the_operating_point_fails():
-    with pytest.raises(MeasureError, match="still moving before the step"):
-        gain.measure(record(start_tau=300e-6))
-
-
-def test_early_reading_is_reported_without_the_check():
-    slow = record(step_tau=400e-6)
-    early = gain.reading(slow, 1.5e-3)
-    assert early["read_after_us"] == pytest.approx(1500)
-    assert early["residual_after_pct"] > 0.05
-    assert abs(early["gain_db"] - 20 * math.log10(99)) > 0.01
+        gain.to_db(value)
 
 
 def test_bridge_that_steps_twice_or_never_fails():
     data = record()
-    data["bridge"] = np.where(data["time"] > END - 0.5e-3, -5e-3, data["bridge"])
+    data["bridge"] = np.where(data["time"] > END - 2 * PERIOD, -5e-3, data["bridge"])
     with pytest.raises(MeasureError, match="step once"):
-        gain.measure(data)
+        gain.ch2_gain(data)
     data["bridge"] = np.full_like(data["time"], -5e-3)
     with pytest.raises(MeasureError, match="step once"):
-        gain.measure(data)
+        gain.ch2_gain(data)
+
+
+def test_record_too_short_after_the_step_fails():
+    data = {name: values[record()["time"] < STEP_AT + 5 * PERIOD] for name, values in record().items()}
+    with pytest.raises(MeasureError, match="periods needed"):
+        gain.ch2_gain(data)
 
 
 def test_record_too_short_before_the_step_fails():
-    data = {name: values[record()["time"] > STEP_AT - 4 * PERIOD] for name, values in record().items()}
+    data = {name: values[record()["time"] > STEP_AT - 3 * PERIOD] for name, values in record().items()}
     with pytest.raises(MeasureError, match="before the step"):
-        gain.measure(data)
+        gain.ch2_gain(data)
+
+
+def test_filter_gain_not_near_one_or_without_10_hz_fails(tmp_path):
+    run_folder(tmp_path, filter_value=1e-6)
+    with pytest.raises(MeasureError, match="not near 1"):
+        gain.measure(tmp_path)
+    write(tmp_path, "gain_filter.dat", {"frequency": np.array([20.0, 25.0]), "filter_gain": np.array([1.0, 1.0])})
+    with pytest.raises(MeasureError, match="one row at 10 Hz"):
+        gain.measure(tmp_path)
+
+
+def test_missing_setting_and_garbled_files_fail(tmp_path, capsys):
+    run_folder(tmp_path, gains={40: 99.0, 46: 199.0, 54: 498.0})
+    with pytest.raises(SystemExit):
+        gain.main([str(tmp_path)])
+    assert "can't read" in capsys.readouterr().out
+    shutil.copy(CASES / "garbled.dat", tmp_path / "gain_60.dat")
+    with pytest.raises(SystemExit):
+        gain.main([str(tmp_path)])
+    assert "not a number" in capsys.readouterr().out
 
 
 def test_missing_column_fails():
     data = record()
     del data["bridge"]
     with pytest.raises(MeasureError, match="no bridge column"):
-        gain.measure(data)
+        gain.ch2_gain(data)
 
 
-def test_missing_and_garbled_files_fail(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit):
-        gain.main([])
-    assert "can't read" in capsys.readouterr().out
-    shutil.copy(CASES / "garbled.dat", tmp_path / "gain.dat")
-    with pytest.raises(SystemExit):
-        gain.main([])
-    assert "not a number" in capsys.readouterr().out
-    with pytest.raises(SystemExit):
-        gain.main([str(CASES / "short_row.dat")])
-    assert "columns of the header" in capsys.readouterr().out
+# offset and ripple after the gain change
+
+def change_record(offset_in=3e-6, ripple=2e-3, done_at=0.7e-3, switch_at=1.05e-3):
+    """A gain-change record at 60 dB: EN at 50 us, DONE, the pins, then the window and, a period
+    after it, a 0.4 mV bridge step."""
+    t = np.arange(0, 2.7e-3, 50e-9)
+    step_at = switch_at + 1e-3 + 11 * PERIOD
+    bridge = np.where(t < step_at, 0.0, 0.4e-3)
+    ch2 = 1000 * (bridge + offset_in) + ripple * np.sign(np.sin(2 * math.pi * 32e3 * t))
+    logic = lambda at: np.where(t < at, 0.0, 1.8)
+    return {"time": t, "ch2": ch2, "bridge": bridge, "en": logic(50e-6), "gain_pin": logic(switch_at), "done": logic(done_at),
+            "code4": logic(0.0), "code3": logic(1.0), "code2": logic(1.0), "code1": logic(1.0), "code0": logic(1.0)}
 
 
-def test_reading_at_a_turning_point_of_the_ringing_fails():
-    # A Butterworth low-pass at 780 Hz passes its first trough 1.81 ms after the step, still 0.19%
-    # short, and holds within 0.1% of it over the last eight periods there.
-    data = record()
-    t = data["time"]
-    after = t >= STEP_AT
-    alpha = 2 * math.pi * 780 / math.sqrt(2)
-    age = t[after] - STEP_AT
-    data["out"][after] = 99.0 * 5e-3 + 1.2e-3 - 0.99 * np.exp(-alpha * age) * (np.cos(alpha * age) + np.sin(alpha * age))
-    end = STEP_AT + math.pi / alpha * 2 + 2 * PERIOD
-    means = [window_mean(t, data["out"], end - (k + 1) * PERIOD, end - k * PERIOD) for k in range(8)]
-    assert (max(means) - min(means)) / 0.99 < 1e-3
-    assert gain.reading(data, end - STEP_AT)["residual_after_pct"] > 0.15
-    with pytest.raises(MeasureError, match="still moving after the step"):
-        gain.measure({name: values[t <= end] for name, values in data.items()})
+def test_gain_change_offset_and_ripple():
+    figures = gain_change.measure(change_record(), 1.8)
+    assert figures["offset_uv"] == pytest.approx(3.0, abs=0.05)
+    assert figures["ripple_mv"] == pytest.approx(4 / math.pi * 2, rel=0.01)
+    assert figures["ch2_gain_db"] == pytest.approx(60, abs=0.01)
+    assert figures["trim_code"] == 16
+
+
+def test_gain_change_before_done_fails():
+    with pytest.raises(MeasureError, match="DONE must rise"):
+        gain_change.measure(change_record(done_at=1.2e-3), 1.8)

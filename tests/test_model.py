@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure import model
-from measure.waveform import MeasureError
+from measure.waveform import MeasureError, window_mean
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 PARAMETERS = os.path.join(CASES, "model_params.txt")
@@ -252,4 +252,46 @@ def test_model_refuses_bad_parameters(tmp_path, text, message):
         arguments.append(f"+model_params={tmp_path / 'params.txt'}")
     result = subprocess.run(arguments, capture_output=True, text=True)
     assert message in result.stdout
+    assert result.returncode != 0
+
+
+def gain_run(tmp_path, binary, gain_db, gm_on, offset_v, bridge_v):
+    """Fixed-code model run (code 17); the CH2 record."""
+    out = tmp_path / f"gain_{gain_db}_{gm_on}.dat"
+    arguments = [
+        f"+model_params={PARAMETERS}", f"+period_ns={model.PERIOD * 1e9:.6f}", f"+release_ns={model.RELEASE * 1e9:.6f}",
+        f"+stop_ns={14 * model.PERIOD * 1e9:.6f}", f"+offset_v={offset_v:.6e}", f"+bridge_v={bridge_v:.6e}",
+        "+samples_per_period=64", "+code=17", f"+gm={gm_on}", f"+out={out}", f"+gain_db={gain_db}",
+    ]
+    result = subprocess.run(["vvp", "-n", str(binary)] + arguments, capture_output=True, text=True)
+    assert result.returncode == 0 and "FATAL" not in result.stdout, result.stdout
+    return model.read_table(out)
+
+
+def early_ch2(data):
+    """CH2 mean just before the integrator is released at 20 us (the model steps from the first
+    clk half period on), where the RRL does not act yet and CH2 holds the amplifier's gain times
+    the bridge."""
+    return window_mean(data["time"], data["ch2"], 16.5e-6, 19.5e-6)
+
+
+@pytest.mark.skipif(not ICARUS, reason="Icarus Verilog is not installed")
+def test_model_gain_setting_applies_while_the_rrl_runs(tmp_path):
+    binary = compile_model(tmp_path, os.path.join(model.ROOT, "model", "loop_model_tb.sv"))
+    # gm_en low, as in the trim: every setting reads as 40 dB
+    off_40 = gain_run(tmp_path, binary, 40, 0, 0.2e-3, 0)
+    off_60 = gain_run(tmp_path, binary, 60, 0, 0.2e-3, 0)
+    assert model.ripple(off_60, "ch2") == pytest.approx(model.ripple(off_40, "ch2"), rel=1e-6)
+    # gm_en high: the amplifier's gain is the setting's
+    dac = model.read_parameters(PARAMETERS)["dac_step_v"] * 1.5
+    on = {gain: early_ch2(gain_run(tmp_path, binary, gain, 1, -dac, 0.1e-3)) for gain in (40, 46, 54, 60)}
+    for gain, ratio in ((46, 2), (54, 5), (60, 10)):
+        assert on[gain] / on[40] == pytest.approx(ratio, rel=1e-3)
+
+
+@pytest.mark.skipif(not ICARUS, reason="Icarus Verilog is not installed")
+def test_model_refuses_a_gain_that_is_no_setting(tmp_path):
+    binary = compile_model(tmp_path, os.path.join(CASES, "model_sign_tb.sv"))
+    result = subprocess.run(["vvp", "-n", str(binary), f"+model_params={PARAMETERS}", "+gain_db=50"], capture_output=True, text=True)
+    assert "+gain_db=50 is not a setting" in result.stdout
     assert result.returncode != 0

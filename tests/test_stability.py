@@ -208,3 +208,24 @@ def test_loop_below_unity_at_low_frequency_is_printed_as_no_margin(tmp_path, mon
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     stability.main()
     assert "integrator_pm_deg = -180" in capsys.readouterr().out
+
+
+def test_loop_list_from_the_command_line():
+    assert stability.parse_arguments([]) == (stability.LOOPS, {})
+    assert stability.parse_arguments(["--loops", "ota_46,rrl_60"]) == (("ota_46", "rrl_60"), {})
+    assert stability.parse_arguments(["--loops", "ota_46,cm", "--from", "cm=0.1"]) == (("ota_46", "cm"), {"cm": 0.1})
+    for bad in (["--loops"], ["--loops", ""], ["--loop", "ota"], ["--loops", "ota,,rrl"], ["--loops", "ota/../x"],
+                ["--loops", "ota", "--from", "rrl=1"], ["--loops", "ota", "--from", "ota=x"], ["--loops", "ota", "--from", "ota=0"]):
+        with pytest.raises(MeasureError):
+            stability.parse_arguments(bad)
+
+
+def test_loop_judged_from_a_floor(tmp_path):
+    frequency = np.logspace(-3, 9, 481)
+    ratio = 1e6 / (1 + 1j * frequency / 10) / (1 + 1j * frequency / 1e9)
+    ratio[frequency < 0.02] *= -1
+    np.savetxt(tmp_path / "stability_cm.dat", np.column_stack([frequency, ratio.real, ratio.imag]), header="frequency t_re t_im", comments="")
+    figures, errors, notes = stability.measure(tmp_path, ("cm",))
+    assert figures["cm_pm_deg"] == stability.NO_MARGIN_DEG and not errors
+    figures, errors, notes = stability.measure(tmp_path, ("cm",), {"cm": 0.05})
+    assert figures["cm_pm_deg"] > 45 and not errors and not notes

@@ -20,8 +20,8 @@ vcm vcm 0 {vdd/2}
 
 * readout around the amp: bridge legs, CH1, feedback, dac at code 16, gm disabled, output loads
 .subckt readout bp bn xp xn ap an op on sp sn vcm vamp vdac vgm vss
-xfb cp cn xp xn op on vss feedback
-xamp ap an op on sp sn fold_p fold_n sink_ref vcm ib_amp vamp vss amp
+xfb cp cn xp xn op on vss vamp vss vamp vss vamp vamp vss feedback
+xamp ap an op on sp sn fold_p fold_n sink_ref vss vamp vss vamp vss vamp vcm ib_amp vamp vss amp
 xdac vss vss vss vss vdac fold_p fold_n sink_ref ib_dac vdac vss dac
 xgm vcm vcm fold_p fold_n vss vcm ib_gm vgm vss gm
 iamp ib_amp vss 2u

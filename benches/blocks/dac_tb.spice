@@ -15,8 +15,8 @@ vcm vcm 0 {vdd/2}
 
 * readout around the amp with the dac code on d0..d4, gm disabled, output loads as in amp_tb
 .subckt readout bp bn op on d0 d1 d2 d3 d4 vcm vdd vss
-xfb cp cn xp xn op on vss feedback
-xamp xp xn op on op on fold_p fold_n sink_ref vcm ib_amp vdd vss amp
+xfb cp cn xp xn op on vss vdd vss vdd vss vdd vdd vss feedback
+xamp xp xn op on op on fold_p fold_n sink_ref vss vdd vss vdd vss vdd vcm ib_amp vdd vss amp
 xdac d0 d1 d2 d3 d4 fold_p fold_n sink_ref ib_dac vdd vss dac
 xgm vcm vcm fold_p fold_n vss vcm ib_gm vdd vss gm
 iamp ib_amp vss 2u

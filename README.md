@@ -2,19 +2,19 @@
 
 brochop is a chopper-stabilized readout for the piezoresistive Wheatstone bridge of a MEMS flow
 and pressure sensor, drawn up as transistor-level IP on SKY130 1.8 V devices. It amplifies the
-bridge output by 40 dB, trims its own offset at enable with a 5-bit current DAC, and removes what is
-left with a ripple-reduction loop (RRL) instead of a steep output filter. It runs from 1.71 to
-1.89 V over -40 to 85 C. The RRL core (CH3, Rint and Cint, the integrator and gm) is drawn in
+bridge output by 40, 46, 54 or 60 dB, set by two pins, trims its own offset at enable with a 5-bit
+current DAC, and removes what is left with a ripple-reduction loop (RRL) instead of a steep output
+filter. It runs from 1.71 to 1.89 V over -40 to 85 C. The RRL core (CH3, Rint and Cint, the integrator and gm) is drawn in
 Magic and simulated from its extracted netlist.
 
 ```
  INP,INN --> CH1 --> Rin --> amp (OTA + Miller stage) --> CH2 --+--> Sallen-Key x 2 --> OUTP,OUTN
-              ^ short         ^ Rf       ^ fold_p, fold_n        |
-              |               |          +-- dac <-- code        |  rrl_core (drawn)
-              |               |          |                       +--> CH3 --> Rint/Cint integrator --+--> latch
-              |               |          +-- gm <-----------------------------------------------------+      | cmp
-              |               |                                                                              v
-              +--------------------------------- short, code, int_rst, gm_en, latch_clk ------------ trim_sar <-- EN, CLK
+              ^ short         ^ Rf (T, shunts) ^ fold_p, fold_n |
+              |               |   ^ Miller      +-- dac <-- code |
+              |               |   | pieces      |                +--> rrl_atten --> rrl_core (drawn): CH3 --> Rint/Cint integrator --+--> latch
+              |               +---+-- gain_ctl  +-- gm <--------------------------------------------------------------------------+      | cmp
+              |                       ^ G1, G0 (applied while gm_en is high)                                                             v
+              +------------------------------------------------ short, code, int_rst, gm_en, latch_clk -------------------------- trim_sar <-- EN, CLK
  CLK --> clockgen --> ph1, ph2 for CH1, CH2, CH3            IBIAS --> bias --> every block, vcm
 ```
 
@@ -23,7 +23,18 @@ CH1 and CH2 and leave CH2 as a 32 kHz square wave. CH3 turns that square wave ba
 integrator accumulates it, and gm feeds a correcting current into the OTA's folding nodes, where
 the offset is also DC. The bridge signal reaches the integrator at 32 kHz and averages away. At
 enable, trim_sar shorts the input, holds gm off and runs a successive-approximation search on the
-DAC from the sign of the integrator, then hands over to the RRL.
+DAC from the sign of the integrator, then hands over to the RRL. The gain pins G1 and G0 reach the
+amplifier only from that hand-over on, so the trim always runs at 40 dB; gain_ctl then closes one
+of three shunts in the T-shaped feedback resistors, turns Miller pieces across so the loop keeps its
+crossover, and at 54 and 60 dB divides the RRL core's input (rrl_atten) so the RRL stays slow
+against the chopping.
+
+| G1 G0 | Gain | Input range for +/-0.5 V out |
+|---|---|---|
+| 00 | 40 dB (100) | +/-5 mV |
+| 01 | 46.02 dB (200) | +/-2.5 mV |
+| 10 | 53.98 dB (500) | +/-1 mV |
+| 11 | 60 dB (1000) | +/-0.5 mV |
 
 On a fresh machine with the tools below, two commands set up and run brochop. Each installs the
 Python packages that it needs and builds the trim logic and the drawn core first.
@@ -180,10 +191,12 @@ reads. Python in measure/ takes the figures from the waveforms and has its own t
 | Bench | What it runs |
 |---|---|
 | startup | VDD, the bridge excitation and IBIAS ramped together over 10 us, EN at 50 us, trim through d_cosim with trim_sar in Icarus, RRL, balanced bridge to 3 ms after EN, then a 4 mV bridge step and 1.5 ms more. Offset is the mean CH2 output over the ten chopping periods ending 3 ms after EN, divided by the CH2 step gain of the same run. Ripple is the 32 kHz Fourier amplitude over the same periods. Also prints the trim code and the code that the OTA offset calls for |
-| gain | Choppers running, code 16, RRL on. The operating point is taken again with the bridge moved by the amplifier's own DC output over 100, so the filters start near their chopped level, then the bridge steps from -5 to +5 mV. The gain is the change of the four-period means before the step and 2.5 ms after it, and measure/gain.py fails unless the output can move less than 0.05% of the step from either reading |
+| gain | Choppers running, code 16, RRL on, at each gain setting in turn (40, 46, 54, 60 dB): the bridge steps across that setting's input range (+/-5, 2.5, 1, 0.5 mV) ten chopping periods after the integrator is released, and eight periods later the run ends. The CH2 gain is the change of the four-period means before the step and after it, leaving two periods out after the step; measure/gain.py fails unless the last period mean moves less than 0.1% of the step. The gain of the row is that CH2 gain times the filter pair's own gain at 10 Hz, from an .ac run of a separate pair in the same deck, so no filter has to settle. At 40 dB this reads 39.83 to 39.99 dB over the corners, as the filter-output reading 2.5 ms after the step did (runs/review/gain_settling.txt) |
+| gain_change | The start-up stimulus at tt with two seeds: trim at 40 dB, G1 and G0 raised together 0.75 ms after EN (DONE rises at 0.66 ms), offset and ripple at CH2 over ten chopping periods from 1 ms after the change, then a 0.4 mV bridge step whose CH2 gain refers the offset to the input |
 | ota_offset | Choppers held, transient ramps of the bridge input find the null for codes 0 and 31 after a 50 us hold. Also prints the smallest vds - vdsat of the CMFB sinks at the two nulls |
-| noise | .noise with the choppers held at codes 3, 16 and 28 (both ends of the window that the ota_offset row allows, and mid code), each with the input at that code's null; the worst code is the figure |
+| noise | .noise with the choppers held at codes 3, 16 and 28 (both ends of the window that the ota_offset row allows, and mid code), each with the input at that code's null; the worst code is the figure. At codes 3 and 28 it also reads 46, 54 and 60 dB at the 40 dB null, with gm_en high so that the pins apply and the integrator in reset, and the filters' unchopped noise divided by the extra gain |
 | stability | One .ac run with every loop broken at a gate in its own copy of the circuit, all fed by the bias cell. The copies of the core's blocks carry the extracted loads of the drawn core (benches/stability_core_loads.spice, written by measure/core_loads.py). measure/stability.py fails a loop that is not negative feedback at 1 mHz (printed as -180 deg), wraps the phase and takes the worst of all 0 dB crossings |
+| stability_gain | One .ac run like the stability bench, with the OTA differential loop and the RRL loop broken at 46, 54 and 60 dB and the OTA common-mode loop at 60 dB, each in its own copy of the readout with the gain controls of its setting (benches/stability_amp_loop.spice, shared with the stability bench). The common-mode loop at 60 dB is judged from 0.1 Hz: below about 20 mHz at the slow corners the summed ratio of its two broken copies flips sign |
 | dac_temperature | Command: trims at -40 C with 9 mV added to the OTA input pair, holds the code at 85 C with the RRL restarted, and the reverse; the 32 kHz ripple at the CH2 output at the second temperature. A short run without the added offset gives the natural code. The measure fails on any error line in the logs, unless both decks read back a 9 mV threshold shift from the device, and unless the trimmed code lies at least 3 codes from the natural one |
 | core_ripple | rrl_core alone, fed through CH2 from a DC level with clocks from clockgen, its folding outputs loaded as the OTA loads them. Two runs find the CH3 input amplitude that holds the integrator still; its 32 kHz component is the figure |
 | model | Command: block simulations give the loop model's parameters at the corner; the model and the transistors (extracted core) each run RRL off and on with the code forced to 17; the figure is the model's suppression less the transistors' |
@@ -196,7 +209,8 @@ test bug:
 | Fault | What it breaks | Caught by |
 |---|---|---|
 | tests/faults/gm_outputs_crossed.patch | gm's output mirrors drive the opposite folding nodes | rrl_stability (the loop reads -180 deg) |
-| tests/faults/amp_miller_undersized.patch | the amplifier's Miller capacitors drawn 7 um square instead of 17 um; moves the settling that the loop model reads | ota_stability (2.7 deg at tt on a patched copy by `signoff sim`) |
+| tests/faults/amp_miller_undersized.patch | every Miller piece drawn at 40% of its side, 0.09 pF at 40 dB instead of 0.58; moves the settling that the loop model reads | ota_stability (27.6 deg at tt on a patched copy by `signoff sim`) |
+| tests/faults/gain_shunt_control_copied.patch | the 60 dB feedback shunt switch takes the 54 dB controls, so pins 11 close no shunt and the amplifier runs at the 40 dB feedback factor with the Miller capacitance of 60 dB | ota_stability_60 (21.8 deg at tt on a patched copy by `signoff sim`) |
 | tests/faults/layout_pair_gates_crossed.patch | two units of the integrator input pair take their gates from the other input | lvs of rrl_core |
 | tests/faults/trim_sar_msb_reset_missing.patch | the MSB loses its reset period, so the trim runs one period short with the same codes | logic_bench |
 

@@ -1,8 +1,8 @@
 # brochop datasheet
 
 brochop is a chopper-stabilized readout for the piezoresistive Wheatstone bridge of a MEMS flow and
-pressure sensor, on SKY130 1.8 V devices. It amplifies the bridge output by 40 dB with a chopped,
-resistive-feedback amplifier, trims its own offset at enable with a 5-bit current DAC, and removes
+pressure sensor, on SKY130 1.8 V devices. It amplifies the bridge output by 40, 46, 54 or 60 dB,
+set by two pins, with a chopped, resistive-feedback amplifier, trims its own offset at enable with a 5-bit current DAC, and removes
 what is left with a ripple-reduction loop (RRL) instead of a steep output filter. Two Sallen-Key
 low-passes near 1 kHz finish the output. The RRL core (CH3, the integrator with Rint and Cint, and
 gm) is drawn in Magic, and every figure that holds it comes from its extracted netlist.
@@ -28,9 +28,10 @@ offset is DC too. The bridge signal reaches the integrator chopped and averages 
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
-| INP, INN | analog in | Bridge outputs, common mode near VDD/2, up to +/-5 mV differential |
-| OUTP, OUTN | analog out | Filter outputs, 100 times the bridge voltage around VDD/2, 10 pF load each |
+| INP, INN | analog in | Bridge outputs, common mode near VDD/2, up to +/-5 mV differential at 40 dB (see Gain settings) |
+| OUTP, OUTN | analog out | Filter outputs, 100 to 1000 times the bridge voltage around VDD/2 (see Gain settings), 10 pF load each |
 | CLK | digital in | 32 kHz, 50% duty; chopping and trim clock |
+| G1, G0 | digital in | Gain: 00 = 40 dB, 01 = 46 dB, 10 = 54 dB, 11 = 60 dB; static, applied while DONE is high |
 | EN | digital in | Low holds the readout in reset; a rising edge starts the trim |
 | IBIAS | analog in | 2 uA reference current into the pin |
 | DONE | digital out | Trim finished and RRL running |
@@ -45,7 +46,7 @@ offset is DC too. The bridge signal reaches the integrator chopped and averages 
 | CLK frequency | | 32 | | kHz |
 | IBIAS | | 2 | | uA |
 | Bridge arms | | 1 | | kohm |
-| Bridge input, differential | -5 | | 5 | mV |
+| Bridge input, differential, at 40 dB (the range at each gain is in Gain settings) | -5 | | 5 | mV |
 | Load on each output | | | 10 | pF |
 | Delay from VDD and IBIAS settled to EN rising | 10 | | | us |
 
@@ -63,6 +64,28 @@ ngspice has no periodic noise analysis. The values come from {{values}}, left by
 
 {{characteristics}}
 
+## Gain settings
+
+G1 and G0 set the gain from the bridge to the filter outputs. The input range is the bridge voltage
+that takes the outputs to +/-0.5 V. The gain and noise below come from the last sign-off run: the
+gain bench reads every setting at every corner (the CH2 step with the choppers and RRL running,
+times the filters' own 10 Hz gain), and the noise bench reads each setting at ss_hot at the ends
+of the trim window (codes 3 and 28, and 16 at 40 dB).
+
+{{gain_settings}}
+
+How the steps are made: each feedback resistor is a T, 180.7 kohm from the output, 180.7 kohm to
+the OTA input, and the two middle nodes are joined through one of three shunts (90.4, 22.6 and
+9.52 kohm a half) for 46, 54 and 60 dB. No resistor grows, so the outputs see no new load and the
+strings' own capacitance stays far above the loop crossover. Each shunt's transmission gate sits
+at its middle, at the output common mode, where its resistance is a fixed 0.2 to 0.3% of the
+shunt and carries no common-mode current. The Miller capacitance of the output stage follows the
+feedback factor, so the loop crossover and the chopped settling stay near those of 40 dB: pieces of
+it are turned across, from one side's zero node to the other side's output, which keeps the whole
+0.58 pF for the common-mode loop. At 54 and 60 dB the RRL core's input is divided by about 2 and 4
+(rrl_atten), so the RRL's unity-gain frequency stays at 2 to 4 kHz, well under the 32 kHz of
+chopping, where it would otherwise take up to a fifth of the chopped signal at 60 dB.
+
 ## Gain and the bridge
 
 The gain is set by resistor ratios, Rf over Rin plus the bridge's own source resistance and the
@@ -71,7 +94,8 @@ about 90 ohm and Rarm / 2 = 500 ohm for 1 kohm arms. Rf and Rin are the same pol
 the bridge arms are the sensor's and do not, so the gain follows the arm resistance. Each 100 ohm
 added to every arm takes 0.12 dB off the gain, and arms of 0.8 and 1.2 kohm give +0.24 and -0.24 dB
 against 1 kohm. These figures are computed from the relation at tt, not simulated. The gain row is
-measured with 1 kohm arms.
+measured with 1 kohm arms. At the other settings the feedback resistance is R1 + R2 + R1 R2 / Rsh
+over the same input side, so the arms move every setting's gain by the same share.
 
 ## Start-up
 
@@ -107,6 +131,16 @@ RRL then takes the residual, up to one DAC step (about 1 mV input-referred) plus
 error, down to the integrator's offset, and the offset and ripple rows are measured from 2.6875
 to 3.0 ms after EN. Dropping EN at any time returns every block to the settle state at once, and
 the next rising edge of EN starts a new search.
+
+The trim always runs at 40 dB, whatever G1 and G0 say: the pins reach the amplifier only while the
+RRL runs (gm_en high, from the edge that raises DONE), so the search sees the gain and the
+integrator input that it was designed for, and its resolution does not depend on the setting. The
+DAC sits at the folding nodes, so its code and span are input-referred and hold at every gain.
+A gain change after DONE needs no new trim: the RRL takes up the residual, which the new gain
+multiplies at the CH2 output, within a few of its time constants (tens of microseconds at 54 and
+60 dB). A start-up run at tt that trims, then moves the pins from 40 to 60 dB 0.75 ms after EN
+reads the offset and the ripple over ten chopping periods from 1 ms after the change (rows
+gain_change_offset and gain_change_ripple in the table above).
 
 ## Records from the loop model
 
