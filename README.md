@@ -211,8 +211,9 @@ corner's supply, CLK and EN come through 1 kohm with 10 ns edges, IBIAS is a 2 u
 100 Mohm beside it (ramped with the supply in the start-up bench), each output carries 10 pF, and decks that measure offset or ripple run with
 reltol = 1e-4. The start-up and gain decks use ngspice's KLU solver with a 200 ns step limit, which
 moved the start-up figures by less than 0.2 uV of offset and 0.03 mV of ripple against a 50 ns
-step. The null run (no mismatch, code 16, RRL on) reads 0.0116 uV at reltol = 1e-4 and 0.0149 uV at
-1e-5 with the 200 ns step (runs/review/null.txt), under 0.5 uV and 0.0033 uV apart. The start-up
+step. The null run (no mismatch, code 16, RRL on) reads 0.0388 uV at reltol = 1e-4 and 0.0425 uV at
+1e-5 with the 200 ns step on the present amplifier (runs/review/null.txt, `make null`), under
+0.5 uV and 0.0037 uV apart. The start-up
 deck and the trim deck of dac_temperature set `xtrtol=7`, because the co-simulated trim logic
 otherwise makes ngspice drop trtol from 7 to 1 for the whole circuit. The null and gain decks have
 no such device and run at 7, and the tt start-up figures moved by at most 0.003 uV of offset. The part after

@@ -17,7 +17,7 @@ R and S rows were last run on the transistor schematics; V rows name their runs,
 | R7 | ota_offset by the null method, with known-answer tests in tests/test_null.py | The input is ramped in a transient and the nulls are found in the amplifier's linear range. The tests catch a swapped sign, a missing crossing, a jump across zero and a latched common mode |
 | R8 | model_suppression, code forced to 17, integrator DC gain and integrator plus CH3 offset from block simulations | Suppression 72.44 dB on the transistors and 72.22 dB in the model at tt, an error of -0.23 dB against +/-3 dB (model row of the last CI run) |
 | R9 | startup supply current, gain and readout rows, with the bridge on its own excitation source | Supply current 209.8 to 214.5 uA at tt, bridge excluded (last CI run) |
-| R10 | null_run and null_run_tight at tt (runs/review/null.txt) | 0.0116 uV at reltol = 1e-4 and 0.0149 uV at 1e-5: under 0.5 uV, and 0.0033 uV apart |
+| R10 | null_run and null_run_tight at tt (runs/review/null.txt), on the present amplifier | 0.0388 uV at reltol = 1e-4 and 0.0425 uV at 1e-5: under 0.5 uV, and 0.0037 uV apart |
 | R11 | .ci/run prints its wall time; start-up minutes in the README | The last whole run took 26 min 32 s on 8 cores; start-up runs take about 7 minutes each |
 | S1 | dac_temperature row: trim at one temperature extreme with 9 mV added to the OTA input pair, hold the code at the other | Code 21 in both directions; ripple 0.039 mV after -40 to 85 C and 0.037 mV after 85 to -40 C, against 5 mV (last CI run, tt) |
 | S2 | startup with the extracted rrl_core | The startup, gain, noise and dac_temperature rows simulate the extracted core (see V7) |
