@@ -8,7 +8,7 @@ brochop gain: choppers running, code 16, RRL on; at each gain setting the bridge
 .param t_step={10 * 31.25u}
 * At 40 dB ten chopping periods before the step and eight after it, 562.5 us: the RRL, near
 * 1.2 kHz there, takes the amplifier's own offset down from the operating point first. From 46 dB
-* on the RRL is faster (1.8 to 4.5 kHz), and eight periods before and seven after, 469 us, do.
+* on the RRL is faster (1.8 to 6 kHz), and eight periods before and seven after, 469 us, do.
 
 Vdd vdd 0 {vdd}
 Vexc exc 0 {vdd}

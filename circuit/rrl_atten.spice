@@ -2,8 +2,10 @@
 * The RRL's unity-gain frequency grows with the gain, fu = A (Gm / gm1) / (2 pi Rint Cint). Near
 * the chopping frequency the loop then takes part of the chopped signal itself: with fu at 9 to
 * 17 kHz at 60 dB the gain read 59.06 to 60.34 dB over the corners, 4 to 19% below the resistor
-* ratio. So the core's input is divided here: about 1/2 at 54 dB and 1/4 at 60 dB, and fu stays
-* near that of 46 dB (2 to 4 kHz) at every setting. At 40 and 46 dB the series resistors are
+* ratio. So the core's input is divided here: about 1/2 at 54 dB and 1/3 at 60 dB, and fu stays
+* at 2 to 6 kHz at every setting. The RRL then holds the integrator input, not CH2, at the
+* integrator's offset, so the ripple floor at CH2 grows by the same factors: at 60 dB a quarter
+* read 4.6 mV of ripple in one of two seeds at tt (5 mV allowed), so 60 dB takes a third. At 40 and 46 dB the series resistors are
 * bypassed and no shunt is in, so the trim, which always runs at 40 dB, sees the core as before.
 * The core's input is Rint, 2 Mohm to the integrator's virtual ground behind CH3.
 
@@ -31,9 +33,9 @@ Xh54_n2 h54_n1 h54_n2 vss sky130_fd_pr__res_high_po w=0.35 l=199
 Xh54_n3 h54_n2 m54_n vss sky130_fd_pr__res_high_po w=0.35 l=199
 Xs54_n m54_p s54 m54_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xs54_p m54_p s54_b m54_n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 60 dB: 150 kohm a half, 150 || 2000 = 140 kohm against 400: 0.26
-Xh60_p out_p m60_p vss sky130_fd_pr__res_high_po w=0.35 l=149
-Xh60_n out_n m60_n vss sky130_fd_pr__res_high_po w=0.35 l=149
+* 60 dB: 250 kohm a half, 250 || 2000 = 222 kohm against 400: 0.36
+Xh60_p out_p m60_p vss sky130_fd_pr__res_high_po w=0.35 l=249
+Xh60_n out_n m60_n vss sky130_fd_pr__res_high_po w=0.35 l=249
 Xs60_n m60_p s60 m60_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xs60_p m60_p s60_b m60_n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

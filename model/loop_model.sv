@@ -62,7 +62,7 @@ module loop_model (
   endtask
 
   // gain setting: the closed-loop gain is amp_gain times gain_ratio while the RRL runs, and the
-  // integrator takes rrl_share of the CH2 output: 400 kohm in series and a 462 or 140 kohm shunt
+  // integrator takes rrl_share of the CH2 output: 400 kohm in series and a 462 or 222 kohm shunt
   // (with Rint) at 54 and 60 dB
   real gain_ratio = 1.0;
   real rrl_share = 1.0;
@@ -76,7 +76,7 @@ module loop_model (
       rrl_share = 462.0 / 862.0;
     end else if (gain_db == 60) begin
       gain_ratio = 10.0;
-      rrl_share = 140.0 / 540.0;
+      rrl_share = 222.0 / 622.0;
     end
     else $fatal(1, "loop_model: +gain_db=%0d is not a setting; give 40, 46, 54 or 60", gain_db);
   end

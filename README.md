@@ -131,7 +131,11 @@ is set by the integrator plus CH3 offset and the integrator's finite DC gain, bo
 the model matches the transistors within 0.23 dB. Longer records use the model alone (`make
 model-records`, runs/model/): over 221 offsets the trim always lands on the code that five sign
 decisions aim at, leaves -1.26 to -0.03 mV of one-sided residual and the RRL settles within
-0.44 ms after DONE.
+0.44 ms after DONE. The model takes the gain setting as a parameter (`+gain_db=40`, 46, 54 or 60):
+as in the circuit it applies only while gm_en is high, scales the closed-loop gain by 1, 2, 5 or 10
+with the settling time constant unchanged, and at 54 and 60 dB hands the integrator the share of
+the CH2 output that rrl_atten passes (tests/test_model.py checks the ratios and that the trim sees
+40 dB). The model bench itself runs at 40 dB.
 
 ### Crossings
 

@@ -82,8 +82,8 @@ at its middle, at the output common mode, where its resistance is a fixed 0.2 to
 shunt and carries no common-mode current. The Miller capacitance of the output stage follows the
 feedback factor, so the loop crossover and the chopped settling stay near those of 40 dB: pieces of
 it are turned across, from one side's zero node to the other side's output, which keeps the whole
-0.58 pF for the common-mode loop. At 54 and 60 dB the RRL core's input is divided by about 2 and 4
-(rrl_atten), so the RRL's unity-gain frequency stays at 2 to 4 kHz, well under the 32 kHz of
+0.58 pF for the common-mode loop. At 54 and 60 dB the RRL core's input is divided by about 2 and 3
+(rrl_atten), so the RRL's unity-gain frequency stays at 2 to 6 kHz, well under the 32 kHz of
 chopping, where it would otherwise take up to a fifth of the chopped signal at 60 dB.
 
 ## Gain and the bridge

@@ -10,4 +10,4 @@ The RRL's unity-gain frequency is fu = A (Gm / gm1) / (2 pi Rint Cint), so it gr
 
 ## Fix
 
-rrl_atten divides the core's input at 54 and 60 dB: 400 kohm in series (bypassed at 40 and 46 dB) and a shunt between the two sides, switched at its middle, of 600 or 150 kohm a half, which with Rint gives about 1/2 and 1/4. fu then stays at 1.8 to 4.5 kHz at every setting and corner, and 60 dB reads 59.87 to 60.24 dB. The RRL then holds the integrator input, not the CH2 output, at the integrator's offset, so the ripple floor at CH2 grows by the same 2 and 4 at those settings; the gain-change run reads it at 60 dB. The trim, which always runs at 40 dB, sees the core as before.
+rrl_atten divides the core's input at 54 and 60 dB: 400 kohm in series (bypassed at 40 and 46 dB) and a shunt between the two sides, switched at its middle, with Rint making the divider. A first cut with 600 and 150 kohm a half (about 1/2 and 1/4) kept fu at 1.8 to 4.5 kHz and read 60 dB at 59.87 to 60.24 dB. But the RRL then holds the integrator input, not the CH2 output, at the integrator's offset, so the ripple floor at CH2 grows by the same factors, and the gain-change run at 60 dB read 0.98 and 4.64 mV of ripple for its two seeds at tt, against 5 mV. The 60 dB shunt is now 250 kohm a half (about 1/2.8): fu at 60 dB is 3.3 to 6.2 kHz over the corners, 60 dB reads 59.92 to 60.29 dB and the gain-change ripple 0.60 and 3.31 mV. The trim, which always runs at 40 dB, sees the core as before.
