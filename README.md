@@ -48,44 +48,51 @@ Python packages that it needs and builds the trim logic and the drawn core first
 
 The figures come from one `.ci/run` on a clean clone of the circuits, benches and measures as
 committed, with an empty HOME, which ran the pytest tests and `signoff run` on both
-configurations. signoff/brochop.toml ended SIGNOFF PASS (22 of 22 rows met, 3 of 3 planted faults
-caught) and signoff/rrl_core.toml ended SIGNOFF PASS (DRC, LVS, extraction, core_ripple at four
-corners and its layout fault), in 29 min 17 s of wall time on 8 cores. In the readout every block is a transistor schematic except rrl_core, which is
-its extracted netlist (capacitance only), so every row whose bench holds the core (startup, gain,
-noise, dac_temperature, model) is judged on the extracted core. The stability bench keeps
-schematic copies of the core's blocks, because its loops are broken inside them. Corners are those
-of the locked limits: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold
-(1.89 V, -40 C), with res and cap at their matching extremes. Start-up and core rows use two fixed
-mismatch seeds a corner and ota_offset twenty. The noise figure is an estimate from .noise with the
-choppers held. doc/datasheet.md has the same figures with min, typical and max.
+configurations. signoff/brochop.toml ended SIGNOFF PASS (37 of 37 rows met, 4 of 4
+planted faults caught) and signoff/rrl_core.toml ended SIGNOFF PASS (DRC, LVS, extraction,
+core_ripple at four corners and its layout fault), in 108 min 54 s of wall time on 8 cores with at
+most two simulations at once. In the readout every block is a transistor schematic except
+rrl_core, which is its extracted netlist (capacitance only), so every row whose bench holds the
+core (startup, gain, gain_change, noise, dac_temperature, model) is judged on the extracted core.
+The stability benches keep schematic copies of the core's blocks, because their loops are broken
+inside them. Corners are those of the locked limits: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C),
+ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C), with res and cap at their matching extremes.
+Start-up, gain-change and core rows use two fixed mismatch seeds a corner and ota_offset twenty.
+The noise figures are estimates from .noise with the choppers held. doc/datasheet.md has the same
+figures with min, typical and max. The locked rows are at 40 dB, as the specification states them;
+the rows of the gain steps are the project's own (signoff/brochop.toml).
 
 | Row | Limit | Result | Where | Run, source |
 |---|---|---|---|---|
-| Gain at 10 Hz, bridge to filter output, -5 to +5 mV, settled | 40 dB +/-0.5 dB | 39.83 (ss_cold) to 39.99 dB (tt, ss_hot) | every corner | gain, schematic with extracted core |
-| Offset after trim, from the CH2 output | within 20 uV | +0.01 to +0.64 uV | every corner, two seeds | startup, schematic with extracted core |
-| 32 kHz ripple at the CH2 output | at most 5 mV | 0.21 to 0.65 mV | every corner, two seeds | startup, schematic with extracted core |
-| OTA offset, share of the DAC half-span | at most 80% | 0.52 to 16.4% | every corner, twenty seeds | ota_offset, schematic |
-| CMFB sink headroom, vds - vdsat at the nulls (project row) | at least 50 mV | 260 to 613 mV | every corner, twenty seeds | ota_offset, schematic |
+| Gain at 10 Hz, bridge to filter output, -5 to +5 mV (CH2 step times the filters' own 10 Hz gain) | 40 dB +/-0.5 dB | 39.83 (ss_cold) to 39.99 dB (ss_hot) | every corner | gain, schematic with extracted core |
+| Gain at 46, 54 and 60 dB, the same way over +/-2.5, 1 and 0.5 mV (project rows) | nominal +/-0.5 dB | 45.92 to 46.12, 53.83 to 54.10, 59.92 to 60.29 dB | every corner | gain, schematic with extracted core |
+| Offset after trim, from the CH2 output | within 20 uV | -0.16 to +0.12 uV | every corner, two seeds | startup, schematic with extracted core |
+| 32 kHz ripple at the CH2 output | at most 5 mV | 0.22 to 1.28 mV (seed 1 reads 1.21 to 1.28 mV, notes/rrl-atten-ripple-40db.md) | every corner, two seeds | startup, schematic with extracted core |
+| Offset and ripple at 60 dB, 1 ms after the pins move from 40 to 60 dB after DONE (project rows) | within 20 uV, at most 5 mV | -0.016 to +0.033 uV, 0.60 to 3.31 mV | tt, two seeds | gain_change, schematic with extracted core |
+| OTA offset, share of the DAC half-span | at most 80% | 0.24 to 8.7% | every corner, twenty seeds | ota_offset, schematic |
+| CMFB sink headroom, vds - vdsat at the nulls (project row) | at least 50 mV | 298 to 592 mV | every corner, twenty seeds | ota_offset, schematic |
 | Noise, 1 to 200 Hz, input-referred | at most 0.6 uVrms | 0.371 uVrms, worst of codes 3, 16 and 28, estimate from .noise | ss_hot | noise, schematic with extracted core |
-| Supply current, bridge excluded | at most 400 uA | 212.3 to 217.8 uA | tt, two seeds | startup, schematic with extracted core |
-| Whole readout after trim, step gain | 40 dB +/-0.5 dB | 39.96 dB at tt; 39.85 to 40.07 dB over all corners | every corner, two seeds | startup, schematic with extracted core |
-| Phase margin: OTA, OTA CMFB | at least 45 deg | 87.9 to 89.2, 83.1 to 90.0 deg | every corner | stability, schematic copies with the core's extracted loads |
+| Noise at 46, 54 and 60 dB, worse of codes 3 and 28 (project rows) | at most 0.6 uVrms | 0.351, 0.345, 0.345 uVrms | ss_hot | noise, schematic with extracted core |
+| Supply current, bridge excluded | at most 400 uA | 208.5 to 215.5 uA | tt, two seeds | startup, schematic with extracted core |
+| Whole readout after trim, step gain | 40 dB +/-0.5 dB | 39.96 to 39.99 dB at tt; 39.85 to 40.09 dB over all corners | every corner, two seeds | startup, schematic with extracted core |
+| Phase margin: OTA, OTA CMFB | at least 45 deg | 84.4 to 85.1, 83.7 to 90.6 deg | every corner | stability, schematic copies with the core's extracted loads |
+| Phase margin: OTA at 46, 54, 60 dB; OTA CMFB at 60 dB (project rows) | at least 45 deg | 84.8, 84.5, 83.2 deg and up; 80.7 deg and up | every corner | stability_gain, stability_60, schematic copies with the core's extracted loads |
 | Phase margin: integrator, integrator CMFB | at least 45 deg | 73.4 to 79.2, 98.8 to 101.2 deg | every corner | stability, schematic copies with the core's extracted loads |
 | Phase margin: RRL, Sallen-Key op-amp | at least 45 deg | 89.4 to 89.6, 58.3 to 73.0 deg | every corner | stability, schematic |
-| Model ripple suppression against transistors | within 3 dB | -0.21 dB | tt | model, loop model against schematic with extracted core |
+| Phase margin: RRL at 46, 54, 60 dB (project rows) | at least 45 deg | 88.8, 88.1, 87.4 deg and up | every corner | stability_gain, stability_60, schematic |
+| Model ripple suppression against transistors | within 3 dB | -0.18 dB | tt | model, loop model against schematic with extracted core |
 | Trim logic bench failures, unknown outputs after reset | 0, 0 | 0 of 28 cases, 0 | | logic_bench, Icarus around the loop model, parameters made in the run |
 | Trim logic setup and hold slack, route violations | no negative slack, 0 | 998.7 ns, 0.146 ns, 0 violations | slow and fast, 5% derate | logic_flow, stock OpenROAD flow on sky130hd |
-| Ripple with the code trimmed at one temperature extreme and held at the other (project row) | at most 5 mV | 0.047 mV, code 21 both ways against a natural code of 15.6, 9 mV shift read back | tt | dac_temperature, schematic with extracted core |
+| Ripple with the code trimmed at one temperature extreme and held at the other (project row) | at most 5 mV | 0.048 mV | tt | dac_temperature, schematic with extracted core |
 | Ripple floor of the drawn core | at most 5 mV | 0.18 to 0.33 mV | every corner, two seeds | core_ripple, extracted core |
-| Core DRC, LVS, extraction | clean, match | no violation, 163 devices and 17 ports match, 10,018 fF | | rrl_core |
+| Core DRC, LVS, extraction | clean, match | no violation, LVS match, 10,018 fF as before the gain steps (the core did not change) | | rrl_core |
 | Noise, stretch | at most 0.4 uVrms | 0.371 uVrms, met | ss_hot | noise, schematic with extracted core |
-| Offset, stretch | within 5 uV | +0.01 to +0.64 uV | every corner, two seeds | startup, schematic with extracted core |
-| Filter offset, input-referred (reported) | none | +20.1 to +48.8 uV | every corner, two seeds | startup, schematic with extracted core |
+| Offset, stretch | within 5 uV | -0.16 to +0.12 uV | every corner, two seeds | startup, schematic with extracted core |
+| Filter offset, input-referred (reported) | none | -14.5 to +9.4 uV | every corner, two seeds | startup, schematic with extracted core |
 
-signoff/pending holds one open item: the sum of run times of the last CI run, 157.9 run-minutes
-against 150 (see Run time). Every row of the specification is built and met, and so is the noise
-stretch goal (0.371 uVrms against 0.4; it was 0.537 before the noise work, runs/review/noise_before.txt
-and runs/review/noise.txt).
+signoff/pending holds one open item: the sum of run times of that CI run, 217.9 run-minutes
+against 150 (see Run time). Every row of the specification is built and met at 40 dB, and so are the
+noise stretch goal and every row of the gain steps.
 
 In every start-up run the trim lands within about one code of the code that the OTA offset calls
 for, and the RRL takes the rest, up to about one DAC step.
@@ -156,15 +163,8 @@ the locked limits in signoff/brochop.limits.toml and signoff/rrl_core.limits.tom
 locked copies kept outside this repository. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed
 off yet. In the last CI run both configurations ended SIGNOFF PASS. The release bars
-(`signoff run --release`) gave these last lines:
-
-| Configuration | Last line of `signoff run --release` |
-|---|---|
-| signoff/rrl_core.toml | SIGNOFF PASS rrl_core: 6 passed; not applicable: lef, rebuilt, goals |
-| signoff/brochop.toml | SIGNOFF PASS brochop: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals |
-
-Both were run outside CI on the code of the last CI run, whose tables they repeat value for value.
-signoff/pending holds no open item.
+(`signoff run --release`, where nothing may be open) were last run on an earlier commit, before
+the noise work and the gain steps, and have not been run on this code.
 
 ## Use
 
@@ -242,13 +242,15 @@ a 1.2 ms tail read the step gain up to 0.1 dB high.
 
 .ci/run prints the sum of the run times under build/signoff (each run folder from its deck or
 command line to its last file, planted-fault runs included) beside its wall time and core count.
-The last CI run on 8 cores took 29 min 17 s of wall time and 157.9 run-minutes in 118 runs,
-over the 150 asked, so it stands in signoff/pending: startup 80.6, gain 18.5, stability 12.1
-(faults included), dac_temperature 9.9, noise 9.4, core_ripple 9.4, ota_offset 7.0, logic_bench
-4.7, model 4.2 and logic_flow 2.2. The start-up runs took 7.7 to 12.7 minutes each under the full
-load, while the same tt run alone took 6.2 minutes, so most of the growth from the 129.6 of the
-run before is the machine's load on eight parallel runs, on top of the larger drawn core and
-amplifier. ota_offset fell from 26.4 to 7.0 minutes with the new amplifier.
+The last CI run, with at most two simulations at once (JOBS=2, as on a two-core machine), took
+108 min 54 s of wall time on 8 cores and 217.9 run-minutes in 132 runs, over the 150 asked, so it
+stands in signoff/pending: startup 89.9, gain_change 32.1, gain 15.2, noise 14.4, dac_temperature
+10.6, core_ripple 10.0, ota_offset 8.0, the four planted faults 20.5, model 4.2, stability 3.7,
+logic_bench 2.8, stability_gain 2.3, stability_60 2.1 and logic_flow 1.9. The readout with the gain
+steps simulates about half again as slowly as before: a start-up run took 10.0 to 12.6 minutes
+against 7.0 for the old circuit with one other run beside it, and the cause is not found yet
+(notes/ci-run-time-budget.md). Because two at once came too near the CI's two hours, `make check`
+now runs four at once by default; `make check JOBS=2` gives the two-core figure.
 
 ## Repository
 

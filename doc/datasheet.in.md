@@ -75,7 +75,7 @@ of the trim window (codes 3 and 28, and 16 at 40 dB).
 {{gain_settings}}
 
 How the steps are made: each feedback resistor is a T, 180.7 kohm from the output, 180.7 kohm to
-the OTA input, and the two middle nodes are joined through one of three shunts (90.4, 22.6 and
+the OTA input, and the two middle nodes are joined through one of three shunts (88.5, 22.1 and
 9.52 kohm a half) for 46, 54 and 60 dB. No resistor grows, so the outputs see no new load and the
 strings' own capacitance stays far above the loop crossover. Each shunt's transmission gate sits
 at its middle, at the output common mode, where its resistance is a fixed 0.2 to 0.3% of the
