@@ -220,8 +220,8 @@ test bug:
 
 ![Start-up at tt](doc/startup_tt.png)
 
-The figure is the start-up run at tt, seed 1, from `make sim` on the present circuit (schematic
-with the extracted rrl_core). The search holds code 16 through the settle, tries each bit for two
+The figure is the start-up run at tt, seed 1, from `make sim` on the circuit before the gain
+steps (schematic with the extracted rrl_core, 40 dB); it has not been run again since. The search holds code 16 through the settle, tries each bit for two
 periods and hands over to the RRL 20 CLK periods after the first edge following EN.
 
 The bench conditions follow the plan: the bridge has its own excitation source equal to the

@@ -254,19 +254,21 @@ From the loop model with the parameters of runs/model/params_tt.txt, by `python3
 
 Start-up at tt, mismatch seed 1: VDD and IBIAS ramped together, the trim search, the RRL taking
 over and the 4 mV bridge step 3 ms after EN. From `make sim` (`signoff sim signoff/brochop.toml startup --corner tt`), schematic with
-the extracted rrl_core.
+the extracted rrl_core, on the circuit before the gain steps (40 dB), not run again since.
 
 ![Gain against frequency](gain_tt.png)
 
 Gain from the bridge to the filter outputs against frequency at tt, with the choppers held and the
 RRL off, so the loss from chopped settling (about 0.2 dB, see the gain row) is not in it. From
-`make curves`, schematic with the extracted rrl_core.
+`make curves`, schematic with the extracted rrl_core, at 40 dB on the circuit before the gain steps,
+not run again since.
 
 ![Input noise density](noise_density_ss_hot.png)
 
 Input-referred noise density at ss_hot, code 16, with the choppers held. The chopped readout sees
 the density near 32 kHz across its whole band, which the red line marks. An estimate from `.noise`,
-from `make curves`, schematic with the extracted rrl_core.
+from `make curves`, schematic with the extracted rrl_core, at 40 dB on the circuit before the gain
+steps, not run again since.
 
 ![Ripple against offset](model_ripple_offset.png)
 
