@@ -16,3 +16,7 @@ On this machine parallel ngspice runs slow each other down far more than their c
 ## What the second attempt shows
 
 The readout with the gain steps simulates much more slowly than before: the start-up run at two at once took 10.0 to 12.6 min against 7.0 min for the old circuit with one other run beside it. A 40 dB gain run with the Miller switches replaced by wires ran 10% faster, and one with rrl_atten replaced by wires 6% faster, so neither explains it alone; the cause is open. With two at once the wall time, 109 min, also came too near the CI's two hours, so `make signoff` now runs four at once again (JOBS=2 still gives the two-core figure). A third attempt has not been made: it needs the cause of the slower transients first.
+
+## Profile of the slower start-up run
+
+The tt start-up run of the last CI run and the same run on the circuit before the gain steps, side by side (two at once) with `rusage all`: 89,887 against 88,277 time points, so the step control is not the cause; 361,651 against 305,582 Newton iterations (+18%); device load 434 s against 295 s (+47%, about +25% per iteration); matrix factor 93 s against 66 s. In all 612 s against 428 s of user time. The new devices (gain_ctl, the gain pin buffers, the Miller and shunt switches, rrl_atten) cost a quarter more load per iteration, and something in them takes more iterations a step. Finding which (the lvt gates working near mid-rail are the first suspects) is the next attempt.
