@@ -6,7 +6,7 @@ follows the window."""
 import os
 import sys
 
-from .gain import ch2_gain
+from .gain import ch2_gain, step_time
 from .startup import CHOP_HZ, LEVEL, PERIOD, PERIODS, code_at, rising_edge
 from .waveform import MeasureError, environment_folder, fourier_amplitude, read_table, report, to_db, window_mean
 
@@ -27,8 +27,7 @@ def measure(data, vdd):
     start = switched + SETTLE
     stop = start + PERIODS * PERIOD
     gain, _ = ch2_gain(data)
-    step_at = t[int((data["bridge"] > data["bridge"].max() / 2).argmax())]
-    if step_at < stop:
+    if step_time(t, data["bridge"]) < stop:
         raise MeasureError("the bridge steps inside the offset window")
     return {
         "offset_uv": window_mean(t, data["ch2"], start, stop) / gain * 1e6,

@@ -1,7 +1,6 @@
 """Phase margins of the stability bench, from each loop's return ratio against frequency."""
 
 import argparse
-
 import math
 import os
 import sys
