@@ -82,11 +82,10 @@ datasheet:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# At most four simulations at once. On this machine parallel runs slow each other down (before the
-# gain steps the tt start-up run took 6.2 min alone, 7.0 beside one other run, 8.5 among four, up to
-# 12.7 min among eight), and the run-time sum counts each run's own time; but with two at once the
-# whole CI took 109 min of wall time, too near its two hours. JOBS=2 gives the two-core figures.
-JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# At most two simulations at once, as on a two-core machine. On this machine parallel runs slow each
+# other down (before the gain steps the tt start-up run took 6.2 min alone, 7.0 beside one other
+# run, 8.5 among four, up to 12.7 min among eight), and the run-time sum counts each run's own time.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 2 ? n : 2 )))
 
 signoff: all layout
 	@for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \

@@ -67,8 +67,10 @@ set supply = "$&v(vdd)"
 * Codes 3 and 28 are the ends of the trim window. An OTA offset of up to 80% of the half-span
 * asks for a level (2 code - 31)/31 of up to +/-0.8, and the nearest codes to that are 3 and 28
 * (+/-0.806), while 4 and 27 are the last codes inside it. Code 16 is the middle.
-* Each code runs at its own null, found by a sweep of the bridge input. The 2 mV steps keep the
-* run short, and the output stays linear for about 14 mV on either side of the null.
+* Each code runs at its own null, found by a sweep of the bridge input. Every point of a .dc
+* sweep of the whole readout falls back to gmin stepping, so the sweep takes 6 mV steps: the
+* output stays linear for about 14 mV on either side of the null, so the crossing between the two
+* points around it is the null, and the residual below checks it.
 set worst = 0
 set worst46 = 0
 set worst54 = 0
@@ -84,7 +86,7 @@ foreach code 3 16 28
   end
 
   * null, with 1 V standing for a crossing not found
-  dc Vin -36m 36m 2m
+  dc Vin -36m 36m 6m
   let out = v(xdut.amp_p) - v(xdut.amp_n)
   let null = 1
   meas dc null when out=0

@@ -212,8 +212,8 @@ test bug:
 
 | Fault | What it breaks | Caught by |
 |---|---|---|
-| tests/faults/gm_outputs_crossed.patch | gm's output mirrors drive the opposite folding nodes | rrl_stability (the loop reads -180 deg) |
-| tests/faults/amp_miller_undersized.patch | every Miller piece drawn at 40% of its side, 0.09 pF at 40 dB instead of 0.58; moves the settling that the loop model reads | ota_stability (27.6 deg at tt on a patched copy by `signoff sim`) |
+| tests/faults/gm_outputs_crossed.patch | gm's output mirrors drive the opposite folding nodes | rrl_stability_46 (the loop reads -180 deg at tt on a patched copy by `signoff sim`) |
+| tests/faults/amp_miller_undersized.patch | every Miller piece drawn at 40% of its side, 0.09 pF at 40 dB instead of 0.58 and 0.05 pF at 46 dB instead of 0.29; moves the settling that the loop model reads | ota_stability_46 (34.8 deg at tt on a patched copy by `signoff sim`; ota_stability read 27.6 deg) |
 | tests/faults/gain_shunt_control_copied.patch | the 60 dB feedback shunt switch takes the 54 dB controls, so pins 11 close no shunt and the amplifier runs at the 40 dB feedback factor with the Miller capacitance of 60 dB | ota_stability_60 (21.8 deg at tt on a patched copy by `signoff sim`) |
 | tests/faults/layout_pair_gates_crossed.patch | two units of the integrator input pair take their gates from the other input | lvs of rrl_core |
 | tests/faults/trim_sar_msb_reset_missing.patch | the MSB loses its reset period, so the trim runs one period short with the same codes | logic_bench |

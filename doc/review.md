@@ -51,7 +51,7 @@ it is a deliberate test bug.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| gm_outputs_crossed | gm's output mirrors drive the opposite folding nodes, so the RRL feeds back with the wrong sign | rrl_stability (the loop reads -180 deg) |
-| amp_miller_undersized | the amplifier's Miller capacitors drawn 7 um square instead of 17 um (0.1 pF for 0.6 pF); the closed-loop bandwidth and settling that the loop model reads move with it | ota_stability (2.7 deg at tt by `signoff sim` on a patched copy) |
+| gm_outputs_crossed | gm's output mirrors drive the opposite folding nodes, so the RRL feeds back with the wrong sign | rrl_stability_46 (the loop reads -180 deg) |
+| amp_miller_undersized | every Miller piece drawn at 40% of its side, 0.09 pF at 40 dB instead of 0.58 and 0.05 pF at 46 dB instead of 0.29; the closed-loop bandwidth and settling that the loop model reads move with it | ota_stability_46 (34.8 deg at tt by `signoff sim` on a patched copy) |
 | layout_pair_gates_crossed | two units of the integrator input pair in layout/rrl_core.tcl take their gates from the other input | lvs of rrl_core |
 | trim_sar_msb_reset_missing | the settle count in rtl/trim_sar.sv leaves out the MSB's reset period, so the trim runs one period short with the same codes | logic_bench (26 of 28 cases fail on the sequence) |
