@@ -234,7 +234,11 @@ step. The null run (no mismatch, code 16, RRL on) reads 0.0388 uV at reltol = 1e
 0.5 uV and 0.0037 uV apart. The start-up
 deck and the trim deck of dac_temperature set `xtrtol=7`, because the co-simulated trim logic
 otherwise makes ngspice drop trtol from 7 to 1 for the whole circuit. The null and gain decks have
-no such device and run at 7, and the tt start-up figures moved by at most 0.003 uV of offset. The part after
+no such device and run at 7, and the tt start-up figures moved by at most 0.003 uV of offset. The
+trim logic's outputs reach the readout's nets through unity voltage-controlled sources from the
+XSPICE bridges in brochop.spice: driven straight from the bridges, the nets cost ngspice two to
+three times the Newton iterations once the RRL ran, with the same figures
+(notes/trim-logic-bridge-iterations.md). The part after
 the bridge step stays at 1.5 ms, because at the slow corners the filters' corner falls to 780 Hz and
 a 1.2 ms tail read the step gain up to 0.1 dB high.
 
