@@ -66,9 +66,9 @@ the rows of the gain steps are the project's own (signoff/brochop.toml).
 |---|---|---|---|---|
 | Gain at 10 Hz, bridge to filter output, -5 to +5 mV (CH2 step times the filters' own 10 Hz gain) | 40 dB +/-0.5 dB | 39.83 (ss_cold) to 39.99 dB (ss_hot) | every corner | gain, schematic with extracted core |
 | Gain at 46, 54 and 60 dB, the same way over +/-2.5, 1 and 0.5 mV (project rows) | nominal +/-0.5 dB | 45.92 to 46.12, 53.83 to 54.10, 59.92 to 60.29 dB | every corner | gain, schematic with extracted core |
-| Offset after trim, from the CH2 output | within 20 uV | -0.16 to +0.12 uV | every corner, two seeds | startup, schematic with extracted core |
+| Offset after trim, from the CH2 output | within 20 uV | -0.16 to +0.13 uV | every corner, two seeds | startup, schematic with extracted core |
 | 32 kHz ripple at the CH2 output | at most 5 mV | 0.22 to 1.28 mV (seed 1 reads 1.21 to 1.28 mV, notes/rrl-atten-ripple-40db.md) | every corner, two seeds | startup, schematic with extracted core |
-| Offset and ripple at 60 dB, 1 ms after the pins move from 40 to 60 dB after DONE (project rows) | within 20 uV, at most 5 mV | -0.016 to +0.033 uV, 0.60 to 3.31 mV | tt, two seeds | gain_change, schematic with extracted core |
+| Offset and ripple at 60 dB, 1 ms after the pins move from 40 to 60 dB after DONE (project rows) | within 20 uV, at most 5 mV | -0.032 to -0.010 uV, 0.58 to 3.34 mV | tt, two seeds | gain_change, schematic with extracted core |
 | OTA offset, share of the DAC half-span | at most 80% | 0.24 to 8.7% | every corner, twenty seeds | ota_offset, schematic |
 | CMFB sink headroom, vds - vdsat at the nulls (project row) | at least 50 mV | 298 to 592 mV | every corner, twenty seeds | ota_offset, schematic |
 | Noise, 1 to 200 Hz, input-referred | at most 0.6 uVrms | 0.371 uVrms, worst of codes 3, 16 and 28, estimate from .noise | ss_hot | noise, schematic with extracted core |
@@ -87,11 +87,11 @@ the rows of the gain steps are the project's own (signoff/brochop.toml).
 | Ripple floor of the drawn core | at most 5 mV | 0.18 to 0.33 mV | every corner, two seeds | core_ripple, extracted core |
 | Core DRC, LVS, extraction | clean, match | no violation, LVS match, 10,018 fF as before the gain steps (the core did not change) | | rrl_core |
 | Noise, stretch | at most 0.4 uVrms | 0.371 uVrms, met | ss_hot | noise, schematic with extracted core |
-| Offset, stretch | within 5 uV | -0.16 to +0.12 uV | every corner, two seeds | startup, schematic with extracted core |
+| Offset, stretch | within 5 uV | -0.16 to +0.13 uV | every corner, two seeds | startup, schematic with extracted core |
 | Filter offset, input-referred (reported) | none | -14.5 to +9.4 uV | every corner, two seeds | startup, schematic with extracted core |
 
-signoff/pending holds one open item: the sum of run times of that CI run, 217.9 run-minutes
-against 150 (see Run time). Every row of the specification is built and met at 40 dB, and so are the
+signoff/pending holds one open item: the sum of run times of that CI run, 181.2 run-minutes
+against 150, missed after three recorded attempts (see Run time). Every row of the specification is built and met at 40 dB, and so are the
 noise stretch goal and every row of the gain steps.
 
 In every start-up run the trim lands within about one code of the code that the OTA offset calls
@@ -212,9 +212,9 @@ test bug:
 
 | Fault | What it breaks | Caught by |
 |---|---|---|
-| tests/faults/gm_outputs_crossed.patch | gm's output mirrors drive the opposite folding nodes | rrl_stability_46 (the loop reads -180 deg at tt on a patched copy by `signoff sim`) |
-| tests/faults/amp_miller_undersized.patch | every Miller piece drawn at 40% of its side, 0.09 pF at 40 dB instead of 0.58 and 0.05 pF at 46 dB instead of 0.29; moves the settling that the loop model reads | ota_stability_46 (34.8 deg at tt on a patched copy by `signoff sim`; ota_stability read 27.6 deg) |
-| tests/faults/gain_shunt_control_copied.patch | the 60 dB feedback shunt switch takes the 54 dB controls, so pins 11 close no shunt and the amplifier runs at the 40 dB feedback factor with the Miller capacitance of 60 dB | ota_stability_60 (21.8 deg at tt on a patched copy by `signoff sim`) |
+| tests/faults/gm_outputs_crossed.patch | gm's output mirrors drive the opposite folding nodes | rrl_stability_46 (-180 deg at every corner in the last CI run) |
+| tests/faults/amp_miller_undersized.patch | every Miller piece drawn at 40% of its side, 0.09 pF at 40 dB instead of 0.58 and 0.05 pF at 46 dB instead of 0.29; moves the settling that the loop model reads | ota_stability_46 (34.0 to 37.5 deg over the corners in the last CI run; ota_stability read 27.6 deg on a patched copy by `signoff sim`) |
+| tests/faults/gain_shunt_control_copied.patch | the 60 dB feedback shunt switch takes the 54 dB controls, so pins 11 close no shunt and the amplifier runs at the 40 dB feedback factor with the Miller capacitance of 60 dB | ota_stability_60 (16.2 to 25.2 deg over the corners in the last CI run) |
 | tests/faults/layout_pair_gates_crossed.patch | two units of the integrator input pair take their gates from the other input | lvs of rrl_core |
 | tests/faults/trim_sar_msb_reset_missing.patch | the MSB loses its reset period, so the trim runs one period short with the same codes | logic_bench |
 
@@ -246,15 +246,16 @@ a 1.2 ms tail read the step gain up to 0.1 dB high.
 
 .ci/run prints the sum of the run times under build/signoff (each run folder from its deck or
 command line to its last file, planted-fault runs included) beside its wall time and core count.
-The last CI run, with at most two simulations at once (JOBS=2, as on a two-core machine), took
-108 min 54 s of wall time on 8 cores and 217.9 run-minutes in 132 runs, over the 150 asked, so it
-stands in signoff/pending: startup 89.9, gain_change 32.1, gain 15.2, noise 14.4, dac_temperature
-10.6, core_ripple 10.0, ota_offset 8.0, the four planted faults 20.5, model 4.2, stability 3.7,
-logic_bench 2.8, stability_gain 2.3, stability_60 2.1 and logic_flow 1.9. The readout with the gain
-steps simulates about half again as slowly as before: a start-up run took 10.0 to 12.6 minutes
-against 7.0 for the old circuit with one other run beside it, and the cause is not found yet
-(notes/ci-run-time-budget.md). Because two at once came too near the CI's two hours, `make check`
-now runs four at once by default; `make check JOBS=2` gives the two-core figure.
+`make check` runs at most two simulations at once (JOBS, the smaller of nproc and 2), as a
+two-core machine would. The last CI run on a clean clone with an empty HOME took 94 min 45 s of
+wall time on 8 cores and 181.2 run-minutes in 132 runs, over the 150 asked, so it stands in
+signoff/pending after three recorded attempts: startup 88.3 (8.5 to 14.2 min a run), gain 16.2,
+the four planted faults of brochop 14.5, core_ripple 11.5, gain_change 10.8, dac_temperature 10.0,
+ota_offset 8.9, noise 6.4, model 3.7, stability 3.4, logic_bench 2.4, stability_60 2.0,
+logic_flow 1.7 and stability_gain 1.7. The run before the third attempt took 217.9 run-minutes and
+108 min 54 s: the trim logic's output bridges then drove the readout's nets and cost two to three
+times the Newton iterations once the RRL ran (notes/trim-logic-bridge-iterations.md), and the noise
+bench's null search took 14.4 minutes (notes/ci-run-time-budget.md).
 
 ## Repository
 

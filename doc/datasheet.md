@@ -71,8 +71,8 @@ ngspice has no periodic noise analysis. The values come from build/signoff/broch
 | Parameter | Min | Typ | Max | Unit | Limit | Corners, runs | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
 | Gain at 10 Hz, bridge to filter output | 39.83 | 39.99 | 39.99 | dB | 39.5 to 40.5 | tt, ss_hot, ss_cold, ff_cold; 4 | schematic with the extracted core | gain |
-| Input offset after trim, from the CH2 output, mean of the ten chopping periods ending 3 ms after enable | -0.1599 | 0.1036 | 0.1238 | uV | -20 to 20 | tt, ss_hot, ss_cold, ff_cold; 8 | schematic with the extracted core | startup |
-| 32 kHz ripple amplitude at the CH2 output, bridge balanced, same window | 0.2204 | 0.7349 | 1.282 | mV | at most 5 | tt, ss_hot, ss_cold, ff_cold; 8 | schematic with the extracted core | startup |
+| Input offset after trim, from the CH2 output, mean of the ten chopping periods ending 3 ms after enable | -0.1554 | 0.1018 | 0.1284 | uV | -20 to 20 | tt, ss_hot, ss_cold, ff_cold; 8 | schematic with the extracted core | startup |
+| 32 kHz ripple amplitude at the CH2 output, bridge balanced, same window | 0.2204 | 0.7348 | 1.282 | mV | at most 5 | tt, ss_hot, ss_cold, ff_cold; 8 | schematic with the extracted core | startup |
 | OTA offset with choppers held, as a share of the offset DAC's half-span | 0.2368 | 3.198 | 8.689 | % | at most 80 | tt, ss_hot, ss_cold, ff_cold; 80 | schematic | ota_offset |
 | Input-referred noise 1 to 200 Hz, estimated from .noise with choppers held | 0.3708 |  | 0.3708 | uVrms | at most 0.6 | ss_hot; 1 | schematic with the extracted core | noise |
 | Supply current, bridge excitation excluded, mean over the offset window | 208.5 | 212 | 215.5 | uA | at most 400 | tt; 2 | schematic with the extracted core | startup |
@@ -104,13 +104,13 @@ ngspice has no periodic noise analysis. The values come from build/signoff/broch
 | OTA differential loop phase margin at 60 dB, in its feedback network and load | 83.2 | 83.32 | 84.55 | deg | at least 45 | tt, ss_hot, ss_cold, ff_cold; 4 | schematic | stability_60 |
 | RRL loop phase margin at 60 dB, choppers held; its unity-gain frequency grows with the gain | 87.41 | 87.75 | 88.34 | deg | at least 45 | tt, ss_hot, ss_cold, ff_cold; 4 | schematic | stability_60 |
 | OTA common-mode loop phase margin at 60 dB, where the differential Miller capacitance is smallest | 80.68 | 86.73 | 95.64 | deg | at least 45 | tt, ss_hot, ss_cold, ff_cold; 4 | schematic | stability_60 |
-| Input offset at 60 dB, ten chopping periods from 1 ms after the pins move from 40 to 60 dB after DONE (trim at 40 dB) | -0.01566 | 0.008659 | 0.03298 | uV | -20 to 20 | tt; 2 | schematic | gain_change |
-| 32 kHz ripple at the CH2 output in the same window | 0.6003 | 1.955 | 3.31 | mV | at most 5 | tt; 2 | schematic | gain_change |
+| Input offset at 60 dB, ten chopping periods from 1 ms after the pins move from 40 to 60 dB after DONE (trim at 40 dB) | -0.03154 | -0.02064 | -0.009749 | uV | -20 to 20 | tt; 2 | schematic | gain_change |
+| 32 kHz ripple at the CH2 output in the same window | 0.5809 | 1.962 | 3.343 | mV | at most 5 | tt; 2 | schematic | gain_change |
 | 32 kHz ripple at the CH2 output with the code trimmed at -40 C held at 85 C, and the reverse, 9 mV of added OTA offset | 0.04771 | 0.04771 | 0.04771 | mV | at most 5 | tt; 1 | schematic with the extracted core | dac_temperature |
 | Ripple floor of the drawn and extracted RRL core: the 32 kHz amplitude at its CH3 input that holds its output still, from its own offset, mismatch and charge injection | 0.1755 | 0.2702 | 0.3342 | mV | at most 5 | tt, ss_hot, ss_cold, ff_cold; 8 | extracted core | core_ripple |
-| Offset added by the Sallen-Key pair, input-referred (reported) (stretch) | -14.48 | -2.501 | 9.407 | uV | reported | tt, ss_hot, ss_cold, ff_cold; 8 | schematic with the extracted core | startup |
+| Offset added by the Sallen-Key pair, input-referred (reported) (stretch) | -14.48 | -2.5 | 9.407 | uV | reported | tt, ss_hot, ss_cold, ff_cold; 8 | schematic with the extracted core | startup |
 | Input-referred noise 1 to 200 Hz, stretch | 0.3708 |  | 0.3708 | uVrms | at most 0.4 | ss_hot; 1 | schematic with the extracted core | noise |
-| Input offset after trim, stretch | -0.1599 | 0.1036 | 0.1238 | uV | -5 to 5 | tt, ss_hot, ss_cold, ff_cold; 8 | schematic with the extracted core | startup |
+| Input offset after trim, stretch | -0.1554 | 0.1018 | 0.1284 | uV | -5 to 5 | tt, ss_hot, ss_cold, ff_cold; 8 | schematic with the extracted core | startup |
 
 ## Gain settings
 
@@ -286,4 +286,4 @@ Rows not met or not built yet, as signoff/pending lists them for the last run:
 
 | Item | Reason |
 |---|---|
-| ci_budget | 217.9 run-minutes in the last whole CI run (150 asked), two attempts recorded in notes/ci-run-time-budget.md: at most two simulations at once on 8 cores, 108 min 54 s of wall time; start-up 89.9 (10.0 to 12.6 min a run, against 7.0 before the gain steps), gain_change 32.1, gain 15.2, noise 14.4, dac_temperature 10.6, core_ripple 10.0, ota_offset 8.0, planted faults 20.5; the gain-step circuit slows every whole-readout transient by about half, cause open |
+| ci_budget | 181.2 run-minutes in the last whole CI run (150 asked), missed after three attempts recorded in notes/ci-run-time-budget.md (217.9 before the third): at most two simulations at once on 8 cores, 94 min 45 s of wall time; start-up 88.3 (8.5 to 14.2 min a run), gain 16.2, planted faults 14.5, core_ripple 11.5, gain_change 10.8, dac_temperature 10.0, ota_offset 8.9, noise 6.4; the eight start-up transients of the locked rows take half of it |

@@ -20,3 +20,59 @@ The readout with the gain steps simulates much more slowly than before: the star
 ## Profile of the slower start-up run
 
 The tt start-up run of the last CI run and the same run on the circuit before the gain steps, side by side (two at once) with `rusage all`: 89,887 against 88,277 time points, so the step control is not the cause; 361,651 against 305,582 Newton iterations (+18%); device load 434 s against 295 s (+47%, about +25% per iteration); matrix factor 93 s against 66 s. In all 612 s against 428 s of user time. The new devices (gain_ctl, the gain pin buffers, the Miller and shunt switches, rrl_atten) cost a quarter more load per iteration, and something in them takes more iterations a step. Finding which (the lvt gates working near mid-rail are the first suspects) is the next attempt.
+
+## Third attempt
+
+The extra iterations came from the trim logic's output bridges, not from the new devices
+(notes/trim-logic-bridge-iterations.md): the XSPICE dac_bridge outputs drove the readout's nets
+directly, and with that drive ngspice took two to three times the Newton iterations per step once
+the RRL ran, most of all at 60 dB. The bridges now drive nodes of their own, copied onto the nets by
+unity voltage-controlled sources; the figures did not move. Beside it:
+
+- the noise bench found each code's null with a .dc sweep in 2 mV steps, and every point of that
+  sweep falls back to gmin stepping; it now takes 6 mV steps, inside the output's linear range
+  of about 14 mV on either side of the null, and the residual check at the null stays. The ss_hot
+  run read the same noise to six digits (0.370803 uVrms, 0.350593, 0.345156, 0.344541) in 6.4
+  minutes of the CI run against 14.4 in the one before;
+- gm_outputs_crossed and amp_miller_undersized are aimed at rrl_stability_46 and ota_stability_46,
+  whose bench takes about two thirds of the time of the 40 dB stability bench; on patched copies at
+  tt they read -180 deg and 34.8 deg;
+- `make signoff` runs two simulations at once again.
+
+Two more things seen while measuring. signoff runs ngspice with its own .spiceinit, which sets
+`ngbehavior=hsa`; the same 1.35 ms of start-up took 238 s under it against 178 s without it, with
+the same iterations (91,330 and 91,280), and a noise deck's operating point took about ten times
+as long. And this machine's speed varies from run to run by more than the contention between
+runs: the tt start-up pair with identical figures took 9.5 minutes among four simulations at one
+time and 13.0 to 13.8 minutes among two or three at another.
+
+Result: CI on a clean clone with an empty HOME, both configurations SIGNOFF PASS with the figures
+of the run before to within 0.005 uV of start-up offset (-0.155 to +0.128 uV against -0.160 to
++0.124), and 0.05 uV and 0.03 mV in the gain-change runs (-0.032 to -0.010 uV and 0.58 to 3.34 mV
+against -0.016 to +0.033 uV and 0.60 to 3.31 mV); start-up ripple 0.22 to 1.28 mV, gain at 60 dB
+59.92 to 60.29 dB and noise 0.3708 uVrms as before; 181.2 run-minutes in 132 runs and 94 min 45 s
+of wall time on 8 cores, against 217.9 and 108 min 54 s before:
+
+| Runs | Run-minutes, second attempt | Run-minutes, third attempt |
+|---|---|---|
+| startup, 8 runs | 89.9 | 88.3 (8.5 to 14.2 a run) |
+| gain_change, 2 runs | 32.1 | 10.8 |
+| gain, 4 runs | 15.2 | 16.2 |
+| noise | 14.4 | 6.4 |
+| planted faults of brochop | 20.5 | 14.5 |
+| core_ripple, 8 runs | 10.0 | 11.5 |
+| dac_temperature | 10.6 | 10.0 |
+| ota_offset, 80 runs | 8.0 | 8.9 |
+| model, stability, stability_gain, stability_60, logic_bench, logic_flow | 17.0 | 14.7 |
+
+The start-up runs did not fall as the first 1.35 ms of the profile did: the two tt runs took 14.2
+and 13.9 minutes, the other six 8.5 to 11.1; the tt pair ran first, and why it ran slower than the
+others was not traced (the machine's speed varied as much before, above). The eight start-up transients of the locked rows (every corner, two
+seeds, to the end of the window that reads offset and ripple) take half of the budget by themselves,
+at 11 minutes a run on this machine; with them alone at 88 run-minutes, the rest would have to fit
+in 62. The budget is missed by 31 run-minutes after three attempts and stays in signoff/pending
+with this figure. Levers measured and not applied: xtrtol 14 in the start-up deck cut its
+iterations by 19% over the first 1.35 ms at tt and 25 by 34%, but it loosens the time-step
+control of the very runs that read offset in tenths of a microvolt, and would need every start-up
+figure at every corner compared against trtol 7 first.
+
