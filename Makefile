@@ -48,13 +48,15 @@ sim: setup all layout
 	$(PYTHON) -m measure.plot_startup build/signoff/brochop.sim.startup/spec/startup/tt_sample_1/startup.dat doc/startup_tt.png \
 	  "make sim (signoff sim startup --corner tt, seed 1), schematic with extracted rrl_core"
 
-# datasheet curves: gain at typical, noise density at the slow hot corner
+# datasheet curves: gain at typical at the four gain settings, noise density at the slow hot corner
 CURVES := build/signoff/brochop.sim.curves/spec/curves
+GAIN_SETTINGS := 40 46 54 60
 curves: all layout
 	$(SIGNOFF) sim $(CONFIG) curves --corner tt
-	cp $(CURVES)/tt/gain_ac.dat build/gain_ac_tt.dat
+	for g in $(GAIN_SETTINGS); do cp $(CURVES)/tt/gain_ac_$$g.dat build/gain_ac_tt_$$g.dat || exit 1; done
 	$(SIGNOFF) sim $(CONFIG) curves --corner ss_hot
-	$(PYTHON) -m measure.plot_curves --gain build/gain_ac_tt.dat --noise $(CURVES)/ss_hot/noise_density.dat \
+	$(PYTHON) -m measure.plot_curves $(foreach g,$(GAIN_SETTINGS),--gain $(g)=build/gain_ac_tt_$(g).dat) \
+	  --noise $(CURVES)/ss_hot/noise_density.dat \
 	  --gain-run "make curves: signoff sim curves --corner tt, schematic with extracted core" \
 	  --noise-run "make curves: signoff sim curves --corner ss_hot, code 16, schematic with extracted core" \
 	  --out-gain doc/gain_tt.png --out-noise doc/noise_density_ss_hot.png

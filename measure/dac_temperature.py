@@ -14,7 +14,7 @@ import numpy as np
 
 from .model import LINEAR, echoed
 from .startup import code_at, ideal_code
-from .waveform import MeasureError, environment_folder, fourier_amplitude, read_table, read_text as read, report, window_mean
+from .waveform import MeasureError, environment_folder, environment_supply, fourier_amplitude, read_table, read_text as read, report, window_mean
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CHOP_HZ = 32e3
@@ -184,9 +184,7 @@ def direction(folder, header, netlist, vdd, trim_at, hold_at):
 def main():
     try:
         folder = environment_folder()
-        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not vdd > 0:
-            raise MeasureError("SIGNOFF_VDD is not a supply voltage")
+        vdd = environment_supply()
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             if not os.environ.get(name):
                 raise MeasureError(f"{name} is not set")

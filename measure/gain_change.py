@@ -8,7 +8,7 @@ import sys
 
 from .gain import ch2_gain, step_time
 from .startup import CHOP_HZ, LEVEL, PERIOD, PERIODS, code_at, rising_edge
-from .waveform import MeasureError, environment_folder, fourier_amplitude, read_table, report, to_db, window_mean
+from .waveform import MeasureError, environment_folder, environment_supply, fourier_amplitude, read_table, report, to_db, window_mean
 
 SETTLE = 1e-3  # switch to the start of the window
 
@@ -39,10 +39,7 @@ def measure(data, vdd):
 
 def main():
     try:
-        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not vdd > 0:
-            raise MeasureError("SIGNOFF_VDD is not a supply voltage")
-        report(measure(read_table(os.path.join(environment_folder(), "gain_change.dat")), vdd))
+        report(measure(read_table(os.path.join(environment_folder(), "gain_change.dat")), environment_supply()))
     except MeasureError as error:
         print(f"error: gain_change measure: {error}")
         sys.exit(1)

@@ -18,9 +18,23 @@ def density_at(data, frequency):
     return float(np.exp(np.interp(np.log(frequency), np.log(f), np.log(density))))
 
 
+GAIN_SETTINGS = ("40", "46", "54", "60")
+
+
+def gain_file(text):
+    """A --gain argument, SETTING=PATH, as (setting, path); the setting is a gain step in dB."""
+    setting, sep, path = text.partition("=")
+    if not sep or not path:
+        raise MeasureError(f"--gain {text!r}: give SETTING=PATH, for example 40=gain_ac_40.dat")
+    if setting not in GAIN_SETTINGS:
+        raise MeasureError(f"--gain {text!r}: the setting must be one of {', '.join(GAIN_SETTINGS)} (dB)")
+    return setting, path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="plot the datasheet curves")
-    parser.add_argument("--gain", required=True, help="gain_ac.dat of the curves bench")
+    parser.add_argument("--gain", required=True, action="append",
+                        help="SETTING=PATH, the gain_ac_SETTING.dat of the curves bench; once a setting")
     parser.add_argument("--gain-run", required=True, help="the run that made it, for the title")
     parser.add_argument("--noise", required=True, help="noise_density.dat of the curves bench")
     parser.add_argument("--noise-run", required=True, help="the run that made it, for the title")
@@ -34,11 +48,16 @@ def main(argv=None):
     import matplotlib.pyplot as plt
 
     try:
-        gain = read_table(args.gain)
+        gains = {}
+        for text in args.gain:
+            setting, path = gain_file(text)
+            if setting in gains:
+                raise MeasureError(f"--gain names the {setting} dB setting twice")
+            gains[setting] = read_table(path)
+            for name in ("frequency", "gain_db", "phase_deg"):
+                if name not in gains[setting]:
+                    raise MeasureError(f"{path} has no {name} column")
         noise = read_table(args.noise)
-        for name in ("frequency", "gain_db", "phase_deg"):
-            if name not in gain:
-                raise MeasureError(f"{args.gain} has no {name} column")
         for name in ("frequency", "density_nv"):
             if name not in noise:
                 raise MeasureError(f"{args.noise} has no {name} column")
@@ -47,10 +66,13 @@ def main(argv=None):
         sys.exit(f"error: {error}")
 
     figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
-    axes[0].semilogx(gain["frequency"], gain["gain_db"])
+    for setting in sorted(gains, key=int):
+        gain = gains[setting]
+        axes[0].semilogx(gain["frequency"], gain["gain_db"], label=f"{setting} dB setting")
+        axes[1].semilogx(gain["frequency"], gain["phase_deg"])
     axes[0].set_ylabel("gain (dB)")
     axes[0].grid(True, which="both", linewidth=0.3)
-    axes[1].semilogx(gain["frequency"], gain["phase_deg"])
+    axes[0].legend(fontsize=7)
     axes[1].set_ylabel("phase (deg)")
     axes[1].set_xlabel("frequency (Hz)")
     axes[1].grid(True, which="both", linewidth=0.3)

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from .waveform import MeasureError, environment_folder, fourier_amplitude, read_table, report, step_gain, to_db, window_mean
+from .waveform import MeasureError, environment_folder, environment_supply, fourier_amplitude, read_table, report, step_gain, to_db, window_mean
 
 CHOP_HZ = 32e3
 PERIOD = 1 / CHOP_HZ
@@ -82,10 +82,7 @@ def measure(data, vdd):
 
 def main():
     try:
-        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not vdd > 0:
-            raise MeasureError("SIGNOFF_VDD is not a supply voltage")
-        report(measure(read_table(os.path.join(environment_folder(), "startup.dat")), vdd))
+        report(measure(read_table(os.path.join(environment_folder(), "startup.dat")), environment_supply()))
     except MeasureError as error:
         print(f"error: startup measure: {error}")
         sys.exit(1)

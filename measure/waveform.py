@@ -120,6 +120,22 @@ def environment_folder():
     return folder
 
 
+def environment_supply():
+    """The corner's supply voltage, which signoff hands to a measure as SIGNOFF_VDD."""
+    import os
+
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise MeasureError("SIGNOFF_VDD is not set, so the corner's supply is unknown")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD = {text!r} is not a number") from None
+    if not vdd > 0:
+        raise MeasureError(f"SIGNOFF_VDD = {text!r} is not a supply voltage")
+    return vdd
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.waveform import MeasureError, at_point, crossing, crossing_point, fourier_amplitude, read_table, step_gain, to_db, window_mean
+from measure.waveform import MeasureError, at_point, crossing, crossing_point, environment_supply, fourier_amplitude, read_table, step_gain, to_db, window_mean
 
 CASES = Path(__file__).parent / "cases"
 
@@ -89,3 +89,18 @@ def test_crossing_point_and_value_at_it():
     assert point == (1, pytest.approx(0.25))
     assert at_point([10.0, 20.0, 40.0, 80.0], point) == pytest.approx(25.0)
     assert crossing_point(x, -y) == point
+
+
+def test_environment_supply_reads_the_corner_supply(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    assert environment_supply() == 1.62
+
+
+@pytest.mark.parametrize("text", [None, "", "1.8V", "0", "-1.8", "nan"])
+def test_environment_supply_refuses_what_is_no_supply(monkeypatch, text):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", text)
+    with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
+        environment_supply()

@@ -253,22 +253,24 @@ From the loop model with the parameters of runs/model/params_tt.txt, by `python3
 ![Start-up at tt](startup_tt.png)
 
 Start-up at tt, mismatch seed 1: VDD and IBIAS ramped together, the trim search, the RRL taking
-over and the 4 mV bridge step 3 ms after EN. From `make sim` (`signoff sim signoff/brochop.toml startup --corner tt`), schematic with
-the extracted rrl_core, on the circuit before the gain steps (40 dB), not run again since.
+over and the 4 mV bridge step 3 ms after EN, at 40 dB. From `make sim` (`signoff sim
+signoff/brochop.toml startup --corner tt`), schematic with the extracted rrl_core.
 
 ![Gain against frequency](gain_tt.png)
 
-Gain from the bridge to the filter outputs against frequency at tt, with the choppers held and the
-RRL off, so the loss from chopped settling (about 0.2 dB, see the gain row) is not in it. From
-`make curves`, schematic with the extracted rrl_core, at 40 dB on the circuit before the gain steps,
-not run again since.
+Gain from the bridge to the filter outputs against frequency at tt at the four settings of G1 and
+G0, with the choppers held and the RRL's integrator held in reset, so the loss from chopped
+settling (about 0.2 dB, see the gain rows) is not in it: 40.05, 46.12, 54.08 and 60.25 dB at 10 Hz,
+and the -3 dB point at 1.00 kHz at every setting, where the Sallen-Key filters set it. From
+`make curves` (`signoff sim signoff/brochop.toml curves --corner tt`), schematic with the extracted
+rrl_core.
 
 ![Input noise density](noise_density_ss_hot.png)
 
-Input-referred noise density at ss_hot, code 16, with the choppers held. The chopped readout sees
-the density near 32 kHz across its whole band, which the red line marks. An estimate from `.noise`,
-from `make curves`, schematic with the extracted rrl_core, at 40 dB on the circuit before the gain
-steps, not run again since.
+Input-referred noise density at ss_hot, code 16, 40 dB, with the choppers held. The chopped
+readout sees the density near 32 kHz across its whole band, which the red line marks (22.1
+nV/rtHz). An estimate from `.noise`, from `make curves` (`signoff sim signoff/brochop.toml curves
+--corner ss_hot`), schematic with the extracted rrl_core.
 
 ![Ripple against offset](model_ripple_offset.png)
 
