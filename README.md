@@ -90,7 +90,7 @@ the rows of the gain steps are the project's own (signoff/brochop.toml).
 | Offset, stretch | within 5 uV | -0.16 to +0.13 uV | every corner, two seeds | startup, schematic with extracted core |
 | Filter offset, input-referred (reported) | none | -14.5 to +9.4 uV | every corner, two seeds | startup, schematic with extracted core |
 
-signoff/pending holds one open item: the sum of run times of that CI run, 181.2 run-minutes
+signoff/pending holds one open item: the sum of run times of that CI run, 157.5 run-minutes
 against 150, missed after three recorded attempts (see Run time). Every row of the specification is built and met at 40 dB, and so are the
 noise stretch goal and every row of the gain steps.
 
@@ -248,15 +248,17 @@ a 1.2 ms tail read the step gain up to 0.1 dB high.
 .ci/run prints the sum of the run times under build/signoff (each run folder from its deck or
 command line to its last file, planted-fault runs included) beside its wall time and core count.
 `make check` runs at most two simulations at once (JOBS, the smaller of nproc and 2), as a
-two-core machine would. The last CI run on a clean clone with an empty HOME took 94 min 45 s of
-wall time on 8 cores and 181.2 run-minutes in 132 runs, over the 150 asked, so it stands in
-signoff/pending after three recorded attempts: startup 88.3 (8.5 to 14.2 min a run), gain 16.2,
-the four planted faults of brochop 14.5, core_ripple 11.5, gain_change 10.8, dac_temperature 10.0,
-ota_offset 8.9, noise 6.4, model 3.7, stability 3.4, logic_bench 2.4, stability_60 2.0,
-logic_flow 1.7 and stability_gain 1.7. The run before the third attempt took 217.9 run-minutes and
-108 min 54 s: the trim logic's output bridges then drove the readout's nets and cost two to three
-times the Newton iterations once the RRL ran (notes/trim-logic-bridge-iterations.md), and the noise
-bench's null search took 14.4 minutes (notes/ci-run-time-budget.md).
+two-core machine would. The last CI run on a clean clone with an empty HOME took 83 min 8 s of
+wall time on 8 cores and 157.5 run-minutes in 132 runs, over the 150 asked, so it stands in
+signoff/pending after three recorded attempts: startup 77.8 (8.9 to 10.3 min a run), gain 14.2,
+the four planted faults of brochop 11.4, core_ripple 9.0, gain_change 8.7, dac_temperature 8.7,
+ota_offset 8.4, noise 5.7, model 3.2, stability 3.1, logic_bench 2.2, stability_60 1.7,
+logic_flow 1.6 and stability_gain 1.5. The CI run just before it ran the same simulations with the
+same figures in 181.2 run-minutes and 94 min 45 s, so this machine's speed alone moves the sum by
+about 15%. The run before the third attempt took 217.9 run-minutes and 108 min 54 s: the trim
+logic's output bridges then drove the readout's nets and cost two to three times the Newton
+iterations once the RRL ran (notes/trim-logic-bridge-iterations.md), and the noise bench's null
+search took 14.4 minutes (notes/ci-run-time-budget.md).
 
 ## Repository
 

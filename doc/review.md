@@ -18,7 +18,7 @@ R and S rows were last run on the transistor schematics; V rows name their runs,
 | R8 | model_suppression, code forced to 17, integrator DC gain and integrator plus CH3 offset from block simulations | Suppression 72.44 dB on the transistors and 72.22 dB in the model at tt, an error of -0.23 dB against +/-3 dB (model row of the last CI run) |
 | R9 | startup supply current, gain and readout rows, with the bridge on its own excitation source | Supply current 209.8 to 214.5 uA at tt, bridge excluded (last CI run) |
 | R10 | null_run and null_run_tight at tt (runs/review/null.txt), on the present amplifier | 0.0388 uV at reltol = 1e-4 and 0.0425 uV at 1e-5: under 0.5 uV, and 0.0037 uV apart |
-| R11 | .ci/run prints its wall time; start-up minutes in the README | The last whole run took 94 min 45 s on 8 cores with two simulations at once; start-up runs took 8.5 to 14.2 minutes each |
+| R11 | .ci/run prints its wall time; start-up minutes in the README | The last whole run took 83 min 8 s on 8 cores with two simulations at once; start-up runs took 8.9 to 10.3 minutes each |
 | S1 | dac_temperature row: trim at one temperature extreme with 9 mV added to the OTA input pair, hold the code at the other | Code 21 in both directions; ripple 0.039 mV after -40 to 85 C and 0.037 mV after 85 to -40 C, against 5 mV (last CI run, tt) |
 | S2 | startup with the extracted rrl_core | The startup, gain, noise and dac_temperature rows simulate the extracted core (see V7) |
 | V1 | noise at codes 3, 16 and 28 at ss_hot, each at its own null (runs/review/noise.txt holds the contribution table) | 0.371, 0.344 and 0.371 uVrms at codes 3, 16 and 28 on the present amplifier (0.537 before the noise work, 1.06 uVrms at code 0 before the bias filter) |
@@ -28,7 +28,7 @@ R and S rows were last run on the transistor schematics; V rows name their runs,
 | V5 | tests/test_startup.py: the same CH2 offset at gain 50 reads twice that at gain 100 | Passes; startup refers offset by its own CH2 step gain (39.91 to 39.99 dB in the CI run) |
 | V6 | every block bench at five crossings (runs/review/crossings.txt, runs/review/amp.txt) | Every block works at every crossing. gm 2.48 to 3.32 uS, integrator margin 67.0 to 73.5 deg and DC gain down to 74.7 dB at ff_hot, opamp2 margin 53.8 deg at fs_hot, Sallen-Key corner 779 to 1412 Hz. The integrator bench's slow-ramp measure finds nothing at ff_cold_high, as at ss_hot and ss_cold, so that one figure is missing there. The amplifier's misses are V2 |
 | V7 | rrl_core drawn and extracted; startup rows on the extracted core | signoff/rrl_core.toml ends SIGNOFF PASS (DRC clean, 163 devices and 17 ports match, core_ripple 0.26 to 0.32 mV); startup offset -0.21 to +0.18 uV and ripple 0.09 to 0.74 mV on the extracted core |
-| V8 | .ci/run prints its wall time, core count and the sum of run times | Met before the gain steps: 26 min 32 s on 8 cores and 129.6 run-minutes (150 asked), with the eight start-up runs at 55.9 of them. With the gain steps the last CI run took 181.2 run-minutes, which stands in signoff/pending (see the README, Run time). The start-up and trim decks keep trtol at 7 beside the co-simulated logic (it was 101.9 minutes for the start-up runs before), and ota_offset ramps its input in a transient instead of .dc sweeps |
+| V8 | .ci/run prints its wall time, core count and the sum of run times | Met before the gain steps: 26 min 32 s on 8 cores and 129.6 run-minutes (150 asked), with the eight start-up runs at 55.9 of them. With the gain steps the last CI run took 157.5 run-minutes, which stands in signoff/pending (see the README, Run time). The start-up and trim decks keep trtol at 7 beside the co-simulated logic (it was 101.9 minutes for the start-up runs before), and ota_offset ramps its input in a transient instead of .dc sweeps |
 | W1 | tests/test_dac_temperature.py with a log that holds the alter error; a wrong path run once in a copy (runs/review/dac_temperature_alter_path.txt); dac_temperature row | The test fails the log, the wrong path failed the row. CI: code 21 both ways against a natural code of 15.6, 9.000 mV read back in both decks, 0.047 mV of ripple |
 | W2 | logic_bench's log names the four block simulations that made its parameters | CI: 0 of 28 cases failed; the planted logic fault still fails 26 of 28 |
 | W3 | cmfb_headroom row (ota_offset, twenty samples, every corner); make review-amp at the five crossings (runs/review/amp.txt) | 260 to 613 mV at the corners (CI), 225 to 615 mV at the crossings, against 50 mV; the CMFB sinks carry 4 to 6 uA at every corner |

@@ -76,3 +76,10 @@ iterations by 19% over the first 1.35 ms at tt and 25 by 34%, but it loosens the
 control of the very runs that read offset in tenths of a microvolt, and would need every start-up
 figure at every corner compared against trtol 7 first.
 
+A second CI run on a clean clone, of the commit that only added the datasheet curves at the four
+gain settings and moved the reading of the supply voltage into one function of the measures (the
+same simulations, and the same figures to the last digit), took 157.5 run-minutes and 83 min 8 s:
+start-up 77.8 (8.9 to 10.3 min a run), gain 14.2, planted faults 11.4, core_ripple 9.0,
+gain_change 8.7, dac_temperature 8.7, ota_offset 8.4, noise 5.7 and the six short ones 13.4. So
+the machine's speed alone moved the sum by 15% between two runs an hour apart. The best figure,
+157.5, is 7.5 run-minutes over the budget; it stands in signoff/pending.
