@@ -90,7 +90,7 @@ the rows of the gain steps are the project's own (signoff/brochop.toml).
 | Offset, stretch | within 5 uV | -0.16 to +0.13 uV | every corner, two seeds | startup, schematic with extracted core |
 | Filter offset, input-referred (reported) | none | -14.5 to +9.4 uV | every corner, two seeds | startup, schematic with extracted core |
 
-signoff/pending holds one open item: the sum of run times of that CI run, 157.5 run-minutes
+signoff/pending holds one open item: the sum of run times of the last CI run, 151.2 run-minutes
 against 150, missed after three recorded attempts (see Run time). Every row of the specification is built and met at 40 dB, and so are the
 noise stretch goal and every row of the gain steps.
 
@@ -258,7 +258,8 @@ same figures in 181.2 run-minutes and 94 min 45 s, so this machine's speed alone
 about 15%. The run before the third attempt took 217.9 run-minutes and 108 min 54 s: the trim
 logic's output bridges then drove the readout's nets and cost two to three times the Newton
 iterations once the RRL ran (notes/trim-logic-bridge-iterations.md), and the noise bench's null
-search took 14.4 minutes (notes/ci-run-time-budget.md).
+search took 14.4 minutes (notes/ci-run-time-budget.md). A third run of the same simulations, on
+the commit that recorded these figures, took 151.2 run-minutes and 80 min 7 s (start-up 75.0).
 
 ## Repository
 

@@ -288,4 +288,4 @@ Rows not met or not built yet, as signoff/pending lists them for the last run:
 
 | Item | Reason |
 |---|---|
-| ci_budget | 157.5 run-minutes in the last whole CI run (150 asked), missed after three attempts recorded in notes/ci-run-time-budget.md (217.9 before the third; 181.2 in a run of the same simulations on a slower turn of the machine): at most two simulations at once on 8 cores, 83 min 8 s of wall time; start-up 77.8 (8.9 to 10.3 min a run), gain 14.2, planted faults 11.4, core_ripple 9.0, gain_change 8.7, dac_temperature 8.7, ota_offset 8.4, noise 5.7; the eight start-up transients of the locked rows take half of it |
+| ci_budget | 151.2 run-minutes in the last whole CI run (150 asked), missed after three attempts recorded in notes/ci-run-time-budget.md (217.9 before the third; 157.5 and 181.2 in two earlier runs of the same simulations, as the machine's speed varied): at most two simulations at once on 8 cores, 80 min 7 s of wall time; start-up 75.0 (8.7 to 10.4 min a run), gain 13.1, planted faults 11.9, dac_temperature 9.9, gain_change 9.6, core_ripple 8.7, ota_offset 6.9, noise 4.3; the eight start-up transients of the locked rows take half of it |
